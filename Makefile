@@ -5,22 +5,49 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := kakora_tia kakora_ch kakora_pa kakora_buf kakora_ocl kakora_bias kakora_ls
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+IVERILOG ?= iverilog
 
-.PHONY: all netlist clean
+.PHONY: all netlist rtl stimulus eye test clean
 
-all: netlist
+all: netlist rtl stimulus
+
+stimulus: build/benches/prbs7.inc
+
+build/benches/prbs7.inc: kakora/stimulus.py kakora/eye.py
+	@mkdir -p build/benches
+	$(PYTHON) -m kakora.stimulus --name iphoto --nodes "0 pd" --periods 3 > $@
 
 netlist: $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch | build/xschem
-	@mkdir -p $(HOME)/.xschem
+	@mkdir -p $(HOME)/.xschem; rm -f $@
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/xschem $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
 
 build/xschem:
 	mkdir -p $@
+
+# Sequencer image for ngspice's d_cosim (ivlng). It needs a top module and a timescale.
+rtl: build/rtl/kakora_seq.vvp
+
+build/rtl/kakora_seq.vvp: rtl/kakora_seq.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -s kakora_seq -o $@ $<
+
+# The whole lane at the typical corner, with the eye diagram
+eye: all
+	signoff sim signoff/kakora.toml eye --corner tt
+
+# The README's test command: unit tests, then sign-off of every configuration, then the open items
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -12,7 +12,8 @@ def pwl(bits, period, low, high, edge, mean):
     for index, bit in enumerate(bits):
         value = high if bit else low
         if value != level:
-            points.append((index * period, level))
+            if index * period > points[-1][0]:
+                points.append((index * period, level))
             points.append((index * period + edge, value))
             level = value
     points.append((len(bits) * period, level))

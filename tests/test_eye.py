@@ -94,3 +94,14 @@ def test_missing_waveform_and_column_fail(tmp_path):
     path = tmp_path / "eye.txt"
     write_table(path, ["time", "other"], [time, signal])
     assert eye.main([str(path), "--start", str(127 * PERIOD)]) == 1
+
+
+def test_stimulus_starts_at_the_mean_and_plays_the_pattern():
+    from kakora import stimulus
+    bits = eye.prbs7(254)
+    points = stimulus.pwl(bits, PERIOD, 0.0, 40e-6, 10e-12, 40e-6 * 64 / 127)
+    times = [time for time, _ in points]
+    assert points[0] == (0.0, pytest.approx(20.157e-6, rel=1e-4))
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    samples = np.interp((np.arange(254) + 0.5) * PERIOD, times, [value for _, value in points])
+    assert np.array_equal(samples > 20e-6, bits > 0)

@@ -1,0 +1,40 @@
+kakora eye: 25 Gb/s PRBS-7, 40 uA pp, trim code 2
+.include $ROOT/spice/kakora_lane.spice
+
+* SUPPLIES
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+
+* PHOTODIODE
+* Starts at the pattern mean (20.16 uA), so the operating point settles the loop for it
+.include $ROOT/build/benches/prbs7.inc
+cpd pd 0 19f
+
+* CONTROL, static levels through the driver's resistance
+vlow low 0 0
+vhigh high 0 {vddd}
+rpd low ctl_pd 1k
+rpre low ctl_pre 1k
+rfast low ctl_fast 1k
+rt0 low ctl_t0 1k
+rt1 high ctl_t1 1k
+rt2 low ctl_t2 1k
+
+xlane pd outp outn ctl_pd ctl_pre ctl_fast ctl_t0 ctl_t1 ctl_t2 vcc vddd 0 kakora_lane
+
+* LOAD, 100 ohm differential and the pads
+rload outp outn 100
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.options method=gear reltol=1e-4
+.control
+set wr_vecnames
+set wr_singlescale
+save all
+tran 1p 15.24n
+let vdiff = v(outp) - v(outn)
+wrdata eye.txt vdiff
+write eye.raw
+.endc
+.end

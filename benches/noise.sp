@@ -1,0 +1,42 @@
+kakora noise: output noise over the photodiode's transimpedance, trim code 2
+.include $ROOT/spice/kakora_lane.spice
+
+* SUPPLIES
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+
+* PHOTODIODE, 20 uA mean with a unit AC current
+iphoto 0 pd dc 20u ac 1
+cpd pd 0 19f
+
+* CONTROL, static levels through the driver's resistance
+vlow low 0 0
+vhigh high 0 {vddd}
+rpd low ctl_pd 1k
+rpre low ctl_pre 1k
+rfast low ctl_fast 1k
+rt0 low ctl_t0 1k
+rt1 high ctl_t1 1k
+rt2 low ctl_t2 1k
+
+xlane pd outp outn ctl_pd ctl_pre ctl_fast ctl_t0 ctl_t1 ctl_t2 vcc vddd 0 kakora_lane
+
+* LOAD, 100 ohm differential and the pads
+rload outp outn 100
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* KLU breaks .noise
+.options sparse
+.control
+set wr_vecnames
+set wr_singlescale
+ac dec 50 1meg 100g
+let zmag = mag(v(outp) - v(outn))
+wrdata ac.txt zmag
+noise v(outp, outn) iphoto dec 50 5meg 40g
+setplot noise1
+let onoise = onoise_spectrum
+wrdata noise.txt onoise
+.endc
+.end

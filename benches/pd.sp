@@ -1,0 +1,43 @@
+kakora pd: power-down current and device stress with 20 uA held at the input
+.include $ROOT/spice/kakora_lane.spice
+
+* SUPPLIES
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+
+* PHOTODIODE
+iphoto 0 pd dc 20u
+cpd pd 0 19f
+
+* CONTROL, static levels through the driver's resistance
+vlow low 0 0
+vhigh high 0 {vddd}
+rpd high ctl_pd 1k
+rpre low ctl_pre 1k
+rfast low ctl_fast 1k
+rt0 low ctl_t0 1k
+rt1 high ctl_t1 1k
+rt2 low ctl_t2 1k
+
+* The lane's ground returns through vgnd, so the photocurrent, which returns to vcc, is not subtracted
+xlane pd outp outn ctl_pd ctl_pre ctl_fast ctl_t0 ctl_t1 ctl_t2 vcc vddd lgnd kakora_lane
+vgnd lgnd 0 0
+
+* LOAD, 100 ohm differential and the pads
+rload outp outn 100
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.options method=gear reltol=1e-4
+.control
+save all
+tran 100p 200n
+meas tran ignd avg i(vgnd) from=100n to=200n
+meas tran inpin avg v(pd) from=100n to=200n
+meas tran vccv avg v(vcc) from=100n to=200n
+let icc_ua = ignd * 1e6
+let in_below_vcc_v = vccv - inpin
+print icc_ua in_below_vcc_v
+write pd.raw
+.endc
+.end

@@ -1,0 +1,80 @@
+kakora wake: sequencer in d_cosim, wake-up from power-down with 20 uA held at the input, trim code 2
+.include $ROOT/spice/kakora_lane.spice
+
+* SUPPLIES
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+
+* PHOTODIODE, held through power-down
+iphoto 0 pd dc 20u
+cpd pd 0 19f
+
+* CLOCK, RESET AND WAKE
+* 50 ps edges through 50 ohm, about 20 fF at each pin. wake is requested 0.2 ns after the clock edge at 205 ns.
+vclk clk_src 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
+rclk clk_src clk 50
+cclk clk 0 20f
+vrst rst_src 0 pwl(0 0 15n 0 15.05n {vddd})
+rrst rst_src rst_n 50
+crst rst_n 0 20f
+vwake wake_src 0 pwl(0 0 205.2n 0 205.25n {vddd})
+rwake wake_src wake 50
+cwake wake 0 20f
+
+* SEQUENCER
+* Equal bridge thresholds: with a band between them the bridge sends X through mid-swing, and
+* Verilog counts 0 to X and X to 1 as two clock edges.
+.model to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=20p fall_delay=20p)
+.model to_vddd dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=60p t_fall=60p input_load=1f)
+* d_cosim adds 1 ns to every output unless told, so delay is a flop's clock to output
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kakora_seq.vvp"] delay=200p
+ain [clk rst_n wake] [clk_d rst_n_d wake_d] to_logic
+aseq [clk_d rst_n_d wake_d] [pd_d pre_d fast_d ready_d] seq
+aout [pd_d pre_d fast_d ready_d] [pd_a pre_a fast_a ready_a] to_vddd
+
+* BUFFERS ON VDDD
+xbpd ctl_pd pd_a vddd 0 sg13g2_buf_2
+xbpre ctl_pre pre_a vddd 0 sg13g2_buf_2
+xbfast ctl_fast fast_a vddd 0 sg13g2_buf_2
+xbready ready ready_a vddd 0 sg13g2_buf_2
+cready ready 0 20f
+xbt0 ctl_t0 0 vddd 0 sg13g2_buf_2
+xbt1 ctl_t1 vddd vddd 0 sg13g2_buf_2
+xbt2 ctl_t2 0 vddd 0 sg13g2_buf_2
+
+xlane pd outp outn ctl_pd ctl_pre ctl_fast ctl_t0 ctl_t1 ctl_t2 vcc vddd 0 kakora_lane
+
+* LOAD, 100 ohm differential and the pads
+rload outp outn 100
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.options method=gear reltol=1e-4
+.control
+set wr_vecnames
+set wr_singlescale
+save all
+tran 0.1n 4.7u
+let vdiff = v(outp) - v(outn)
+let half = 0.5 * v(vddd)[0]
+
+* WAKE TO READY
+meas tran t_wake when v(wake)=$&half rise=1
+meas tran t_ready when v(ready)=$&half rise=1
+let wake_ns = (t_ready - t_wake) * 1e9
+
+* OFFSET, over 200 ns from ready and once the normal-mode loop has settled 4 us later
+let window_end = t_ready + 200e-9
+let settled_start = t_ready + 4e-6
+let settled_end = t_ready + 4.2e-6
+let vabs = abs(vdiff)
+meas tran offset_window max vabs from=$&t_ready to=$&window_end
+meas tran offset_settled avg vdiff from=$&settled_start to=$&settled_end
+let settled = abs(offset_settled)
+let offset_window_mv = offset_window * 1e3
+let offset_settled_mv = settled * 1e3
+let offset_mv = 1e3 * (offset_window + settled + abs(offset_window - settled)) / 2
+print wake_ns offset_window_mv offset_settled_mv offset_mv
+write wake.raw
+.endc
+.end
