@@ -12,11 +12,20 @@ IVERILOG ?= iverilog
 
 all: netlist rtl stimulus
 
-stimulus: build/benches/prbs7.inc
+stimulus: build/benches/prbs7.inc build/benches/eye_save.inc build/benches/wake_save.inc build/benches/pd_save.inc
 
 build/benches/prbs7.inc: kakora/stimulus.py kakora/eye.py
 	@mkdir -p build/benches
 	$(PYTHON) -m kakora.stimulus --name iphoto --nodes "0 pd" --periods 3 > $@
+
+# Long transients keep only the terminals that the device-stress figures judge
+build/benches/eye_save.inc build/benches/wake_save.inc: build/benches/%_save.inc: benches/%.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py
+	@mkdir -p build/benches
+	$(PYTHON) -m kakora.stress --save hbt $< spice/kakora_lane.spice $(NETLISTS) > $@
+
+build/benches/pd_save.inc: benches/pd.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py
+	@mkdir -p build/benches
+	$(PYTHON) -m kakora.stress --save hbt,lv,hv $< spice/kakora_lane.spice $(NETLISTS) > $@
 
 netlist: $(NETLISTS)
 

@@ -28,10 +28,13 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 .options method=gear reltol=1e-4
+* SAVED NODES, the judged device terminals and what is measured
+.include $ROOT/build/benches/eye_save.inc
+.save v(outp) v(outn)
+
 .control
 set wr_vecnames
 set wr_singlescale
-save all
 tran 1p 15.24n
 let vdiff = v(outp) - v(outn)
 wrdata eye.txt vdiff

@@ -50,11 +50,14 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 .options method=gear reltol=1e-4
+* SAVED NODES, the judged device terminals and what is measured
+.include $ROOT/build/benches/wake_save.inc
+.save v(outp) v(outn) v(ready) v(wake) v(vddd) v(ctl_pd) v(ctl_pre) v(ctl_fast)
+
 .control
 set wr_vecnames
 set wr_singlescale
-save all
-tran 0.1n 4.7u
+tran 1n 4.7u 0 1n
 let vdiff = v(outp) - v(outn)
 let half = 0.5 * v(vddd)[0]
 

@@ -84,11 +84,12 @@ def main(argv=None):
     print(f"eye_mv = {result['eye'] * 1e3:.4f}")
     print(f"eye_phase_ps = {result['phase'] * 1e12:.2f}")
     if args.plot:
-        _plot(time, signal, 1 / args.rate, args.start, args.plot)
+        _plot(time, signal, 1 / args.rate, args.start + result["phase"] - 0.5 / args.rate, args.plot)
     return 0
 
 
 def _plot(time, signal, period, start, path):
+    """Two unit intervals, the sampling instant in the middle of each."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -85,3 +85,12 @@ def test_garbled_raw_and_netlist_fail(tmp_path):
     deck.write_text(NETLIST.replace(".ends\n.subckt pair", ".subckt pair"))
     assert stress.main([str(raw), str(deck)]) == 1
     assert stress.main([str(tmp_path / "absent.raw"), str(deck)]) == 1
+
+
+def test_save_cards_list_each_terminal_once(tmp_path, capsys):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(NETLIST)
+    assert stress.main(["--save", "hbt", str(deck)]) == 0
+    cards = [line for line in capsys.readouterr().out.splitlines() if line.startswith(".save")]
+    assert cards == [".save v(xdut.mid)", ".save v(in)", ".save v(xdut.x1.tail)", ".save v(out)", ".save v(xdut.x2.tail)"]
+    assert stress.main(["--save", "hbt", str(tmp_path / "absent.sp")]) == 1
