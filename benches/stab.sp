@@ -79,7 +79,9 @@ meas ac loop_gain_10hz_db find tndb at=10
 meas ac loop_gain_fast_10hz_db find tfdb at=10
 let loop_pm_deg = 180 + phase_normal
 let loop_pm_fast_deg = 180 + phase_fast
-print loop_pm_deg loop_pm_fast_deg
+let loop_fc_khz = loop_fc_hz / 1e3
+let loop_fc_fast_mhz = loop_fc_fast_hz / 1e6
+print loop_pm_deg loop_pm_fast_deg loop_fc_khz loop_fc_fast_mhz
 ac dec 100 1meg 100g
 let tia = mag(v(xlane.xfront.tia_p) - v(xlane.xfront.tia_n))
 let ch = mag(v(xlane.xfront.ch_p) - v(xlane.xfront.ch_n)) / tia

@@ -49,6 +49,12 @@ C {devices/lab_pin.sym} 1900 0 0 0 {name=l22 lab=pdb}
 C {devices/lab_pin.sym} 1940 30 0 1 {name=l23 lab=c2}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l24 lab=gnd}
 T {cascode and power-down switch, holds Q2 VCE below 1.6 V} 1880 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 0 0 0 {name=MCL l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2260 -30 0 1 {name=l200 lab=c2}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l201 lab=c2}
+C {devices/lab_pin.sym} 2260 30 0 1 {name=l202 lab=vb}
+C {devices/lab_pin.sym} 2260 0 0 1 {name=l203 lab=gnd}
+T {clamps Q2 collector-base near one threshold while the mirror gates discharge at wake-up, off at 0.55 V} 2200 45 0 0 0.2 0.2 {}
 T {OUTPUT MIRRORS} -60 270 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MO1 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l25 lab=ib_tia}
