@@ -26,7 +26,40 @@ the loop in a fast-settle mode for a counted number of cycles and then asserts r
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `signoff run signoff/kakora.toml` on the schematics at
+commit f5bdee6, at the five corners of the locked limits (tt; ss_hot and ss_cold at 2.375 V, 85 C and
+-20 C; ff_hot and ff_cold at 2.625 V, 85 C and -20 C), with 20 fixed-seed mismatch samples at tt for
+the wake-up rows. ac, noise and eye run at trim code 2, chosen by hand, because the trim procedure is
+not built yet. No cell is drawn yet, so nothing is extracted.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| eye_tt, vertical eye at tt | at least 100 mV | 268 mV | tt | met |
+| eye, vertical eye | at least 100 mV | 168 mV | ss_cold | met |
+| bw, -3 dB bandwidth | at least 12 GHz | 11.46 GHz (13.96 at tt) | ss_cold | missed, pending |
+| bw_stretch | at least 17 GHz | 11.46 GHz | ss_cold | stretch, missed |
+| noise, input-referred, 10 MHz to 20 GHz | at most 2.8 uA | 1.04 uA | ff_hot | met |
+| wake, power-down to ready | at most 300 ns | 230.2 ns | ss_hot | met |
+| wake_mc | at most 300 ns | 230.2 ns | tt, 20 samples | met |
+| offset, after wake-up | at most 15 mV | 2.58 mV | ss_hot | met |
+| offset_mc | at most 15 mV | 3.24 mV | tt, 20 samples | met |
+| pd_current | at most 5 uA | 0.024 uA | ff_hot | met |
+| power | at most 150 mW | 76.4 mW | tt | met |
+| vcb, power-down and wake-up | at most 1.2 V | 1.083 V | ss_hot | met |
+| vcb_eye, with data | at most 1.2 V | 0.919 V | ss_cold | met |
+| loop_pm, normal mode | at least 45 deg | 67.0 deg | ff_hot | met |
+| loop_pm_fast | at least 45 deg | 86.2 deg | ff_hot | met |
+| tia_peak | at most 2 dB | 0.04 dB | ff_hot | met |
+| ch_peak | at most 2 dB | 1.09 dB | ff_hot | met |
+| startup, settling after the ramp ends | at most 1000 ns | 0 ns | every corner | met |
+| model_noise, sensitivity, seq_* | | not built | | pending |
+
+The same run gives an offset-loop gain of 71 to 82 dB at 10 Hz in normal mode (37 to 46 dB in fast
+mode), which shows the type-1 loop, a fast-mode crossover of 4.2 to 17.7 MHz, and in power-down at
+ff_hot at most 1.32 V between the terminals of any sg13_lv device and 2.64 V for sg13_hv. The eye
+at tt from that run:
+
+![Eye at tt](doc/eye_tt.png)
 
 ## Use
 
