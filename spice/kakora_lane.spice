@@ -1,5 +1,3 @@
-* kakora front end and lane
-
 * FRONT END
 * Signal path and bias. inj is the TIA's unused input (the CB node).
 .subckt kakora_front in inj outp outn ib_ocl pd pdb pre t0 t1 t2 vcc gnd
