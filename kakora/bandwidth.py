@@ -45,8 +45,7 @@ def main(argv=None):
     parser.add_argument("--midband", type=float, default=500e6)
     args = parser.parse_args(argv)
     try:
-        columns = table.read(args.file)
-        result = measure(columns[next(iter(columns))], table.column(columns, args.column), args.midband)
+        result = measure(*table.pair(args.file, args.column), args.midband)
     except (table.WaveformError, ResponseError) as error:
         print(f"bandwidth: {error}", file=sys.stderr)
         return 1

@@ -74,8 +74,7 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the eye diagram to this PNG")
     args = parser.parse_args(argv)
     try:
-        columns = table.read(args.file)
-        time, signal = columns[next(iter(columns))], table.column(columns, args.column)
+        time, signal = table.pair(args.file, args.column)
         result = opening(time, signal, prbs7(args.bits + 16), 1 / args.rate, args.start)
     except (table.WaveformError, EyeError) as error:
         print(f"eye: {error}", file=sys.stderr)

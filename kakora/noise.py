@@ -35,12 +35,11 @@ def main(argv=None):
     parser.add_argument("--midband", type=float, default=500e6)
     args = parser.parse_args(argv)
     try:
-        spectrum, response = table.read(args.spectrum), table.read(args.gain)
-        output = integrate(spectrum[next(iter(spectrum))], table.column(spectrum, args.density))
-        frequency = response[next(iter(response))]
+        output = integrate(*table.pair(args.spectrum, args.density))
+        frequency, magnitude = table.pair(args.gain, args.column)
         if not frequency[0] <= args.midband <= frequency[-1]:
             raise NoiseError(f"the gain sweep does not reach {args.midband:g} Hz")
-        gain = float(np.interp(np.log10(args.midband), np.log10(frequency), table.column(response, args.column)))
+        gain = float(np.interp(np.log10(args.midband), np.log10(frequency), magnitude))
         if gain <= 0:
             raise NoiseError("the midband gain is not positive")
     except (table.WaveformError, NoiseError) as error:

@@ -45,8 +45,8 @@ def main(argv=None):
     parser.add_argument("--name", default="settle_ns")
     args = parser.parse_args(argv)
     try:
-        columns = table.read(args.file)
-        value, final = settling(columns[next(iter(columns))], table.column(columns, args.column), args.start, args.band, args.tail, args.least)
+        time, signal = table.pair(args.file, args.column)
+        value, final = settling(time, signal, args.start, args.band, args.tail, args.least)
     except (table.WaveformError, SettleError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

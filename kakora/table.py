@@ -37,6 +37,12 @@ def read(path):
     return columns
 
 
+def pair(path, name):
+    """The scale and one named column of a file."""
+    columns = read(path)
+    return columns[next(iter(columns))], column(columns, name)
+
+
 def column(columns, name):
     try:
         return columns[name.lower()]
