@@ -1,4 +1,4 @@
-"""Largest voltages across the kit's devices in a transient: HBT collector-base, and any two MOS terminals."""
+"""Largest voltages across the kit's devices in a transient: HBT collector-base and base-collector, and any two MOS terminals."""
 
 import argparse
 import re
@@ -57,11 +57,18 @@ def parse(texts):
     return subcircuits, top
 
 
-def devices(subcircuits, top):
-    """Every kit device reached from the top level: (kind, path, {terminal: node})."""
-    found = []
+def devices(subcircuits, top, within=None):
+    """Every kit device reached from the top level: (kind, path, {terminal: node}).
 
-    def walk(instances, prefix, mapping):
+    within: cell names; only devices inside an instance of one of them are kept.
+    """
+    found = []
+    within = None if within is None else {cell.lower() for cell in within}
+    missing = sorted((within or set()) - set(subcircuits))
+    if missing:
+        raise NetlistError(f"no subcircuit {', '.join(missing)} in the netlist")
+
+    def walk(instances, prefix, mapping, inside):
         for name, nodes, cell in instances:
             path = prefix + name
             global_nodes = [mapping.get(node, node if node in GROUND else prefix + node) for node in nodes]
@@ -70,21 +77,25 @@ def devices(subcircuits, top):
                 kind, terminals = DEVICES[cell]
                 if len(global_nodes) != len(terminals):
                     raise NetlistError(f"{path}: {cell} takes {len(terminals)} terminals, has {len(global_nodes)}")
-                found.append((kind, path, dict(zip(terminals, global_nodes))))
+                if inside:
+                    found.append((kind, path, dict(zip(terminals, global_nodes))))
             elif cell in subcircuits:
                 ports, inner = subcircuits[cell]
                 if len(ports) != len(global_nodes):
                     raise NetlistError(f"{path}: {cell} has {len(ports)} ports, the instance gives {len(global_nodes)}")
-                walk(inner, path + ".", dict(zip(ports, global_nodes)))
+                walk(inner, path + ".", dict(zip(ports, global_nodes)), inside or cell in within)
 
-    walk(top, "", {})
+    walk(top, "", {}, within is None)
     return found
 
 
-def worst(found, waves, window=None):
-    """{kind: (volts, device, terminals)} of the largest voltage: V(C) - V(B) for HBTs, any pair for MOS."""
-    time = waves.get("time")
-    keep = slice(None) if window is None or time is None else (time >= window[0]) & (time <= window[1])
+def _reader(waves, window):
+    """A function that gives a node's voltage over the window."""
+    time, keep = waves.get("time"), slice(None)
+    if window is not None and time is not None:
+        keep = (time >= window[0]) & (time <= window[1])
+        if not np.any(keep):
+            raise WaveformError(f"the run holds no point between {window[0]:g} and {window[1]:g} s")
 
     def voltage(node):
         if node == "0":
@@ -94,6 +105,12 @@ def worst(found, waves, window=None):
         except KeyError:
             raise WaveformError(f"the waveform has no node {node}") from None
 
+    return voltage
+
+
+def worst(found, waves, window=None):
+    """{kind: (volts, device, terminals)} of the largest voltage: V(C) - V(B) for HBTs, any pair for MOS."""
+    voltage = _reader(waves, window)
     result = {}
     for kind, path, nodes in found:
         if kind == "hbt":
@@ -108,10 +125,41 @@ def worst(found, waves, window=None):
     return result
 
 
-def save_lines(found, kinds, command):
+def _junctions(found):
+    """HBTs whose base and collector are different nodes. A diode-connected device's junction is shorted."""
+    hbts = [(path, nodes) for kind, path, nodes in found if kind == "hbt" and nodes["b"] != nodes["c"]]
+    if not hbts:
+        raise NetlistError("no HBT with its base and collector on different nodes")
+    return hbts
+
+
+def forward(found, waves, window=None):
+    """(volts, device) of the largest V(B) - V(C). It is negative where every junction stays reverse biased."""
+    voltage = _reader(waves, window)
+    result = None
+    for path, nodes in _junctions(found):
+        value = float(np.max(np.asarray(voltage(nodes["b"])) - np.asarray(voltage(nodes["c"]))))
+        if result is None or value > result[0]:
+            result = (value, path)
+    return result
+
+
+def least_settled(found, waves, window):
+    """(volts, device) of the smallest mean V(C) - V(B) over the window."""
+    voltage = _reader(waves, window)
+    result = None
+    for path, nodes in _junctions(found):
+        value = float(np.mean(np.asarray(voltage(nodes["c"])) - np.asarray(voltage(nodes["b"]))))
+        if result is None or value < result[0]:
+            result = (value, path)
+    return result
+
+
+def save_lines(found, kinds, command, cells=None):
     """.save cards for the terminals of the chosen kinds, so that a long transient keeps only what is judged."""
     nodes = dict.fromkeys(node for kind, _, terminals in found if kind in kinds for node in terminals.values() if node != "0")
-    lines = [f"* Generated by {command}", f"* Terminals of every {', '.join(kinds)} device reached from the deck's top level"]
+    where = f"inside {cells}" if cells else "reached from the deck's top level"
+    lines = [f"* Generated by {command}", f"* Terminals of every {', '.join(kinds)} device {where}"]
     lines += [f".save v({node})" for node in nodes]
     return "\n".join(lines) + "\n"
 
@@ -126,18 +174,23 @@ def main(argv=None):
     parser.add_argument("netlists", nargs="+", help="the deck and the files it includes")
     parser.add_argument("--prefix", default="", help="put before each figure's name")
     parser.add_argument("--kinds", default="hbt", help="comma-separated: hbt, lv, hv")
+    parser.add_argument("--cells", help="comma-separated: judge only devices inside these cells")
     parser.add_argument("--from", dest="start", type=float, help="window start, s")
     parser.add_argument("--to", dest="stop", type=float, help="window end, s")
+    parser.add_argument("--dc", action="store_true", help="also the smallest mean HBT collector-base voltage over the window")
     args = parser.parse_args(argv)
     kinds = args.kinds.split(",")
+    if args.dc and ("hbt" not in kinds or args.start is None):
+        parser.error("--dc needs the hbt kind and a window that starts once the circuit has settled (--from)")
     try:
-        texts = [Path(path).read_text(errors="replace") for path in args.netlists]
-        found = devices(*parse(texts))
-        missing = [kind for kind in kinds if not any(entry[0] == kind for entry in found)]
-        if missing:
-            raise NetlistError(f"the netlist holds no device of kind {', '.join(missing)}")
+        found = _found(args.netlists, kinds, args.cells)
+        waves = rawfile.read(args.raw)
         window = None if args.start is None and args.stop is None else (args.start or 0.0, args.stop if args.stop is not None else np.inf)
-        result = worst([entry for entry in found if entry[0] in kinds], rawfile.read(args.raw), window)
+        result = worst(found, waves, window)
+        if "hbt" in kinds:
+            result["forward"] = forward(found, waves, window)
+        if args.dc:
+            result["dc"] = least_settled(found, waves, window)
     except (OSError, WaveformError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -146,24 +199,39 @@ def main(argv=None):
         value, path, pair = result[kind]
         print(f"{args.prefix}{names[kind]} = {value:.5f}")
         print(f"* worst {kind}: {path} {pair}")
+    if "forward" in result:
+        # A reverse-biased junction has no forward bias, so the figure stops at zero
+        value, path = result["forward"]
+        print(f"{args.prefix}vbc_max_v = {max(value, 0.0):.5f}")
+        print(f"* worst forward hbt: {path} bc, V(B) - V(C) up to {value:.5f} V")
+    if "dc" in result:
+        value, path = result["dc"]
+        print(f"{args.prefix}vcb_dc_min_v = {value:.5f}")
+        print(f"* least hbt at dc: {path} cb")
     return 0
+
+
+def _found(netlists, kinds, cells):
+    found = devices(*parse([Path(path).read_text(errors="replace") for path in netlists]), cells.split(",") if cells else None)
+    missing = [kind for kind in kinds if not any(entry[0] == kind for entry in found)]
+    if missing:
+        raise NetlistError(f"the netlist holds no device of kind {', '.join(missing)}" + f" inside {cells}" * bool(cells))
+    return [entry for entry in found if entry[0] in kinds]
 
 
 def _save(argv):
     parser = argparse.ArgumentParser(prog="python -m kakora.stress --save", description="Print .save cards for a deck.")
     parser.add_argument("kinds", help="comma-separated: hbt, lv, hv")
     parser.add_argument("netlists", nargs="+", help="the deck and the files that define its cells")
+    parser.add_argument("--cells", help="comma-separated: only devices inside these cells")
     args = parser.parse_args(argv)
     kinds = args.kinds.split(",")
     try:
-        found = devices(*parse([Path(path).read_text(errors="replace") for path in args.netlists]))
-        missing = [kind for kind in kinds if not any(entry[0] == kind for entry in found)]
-        if missing:
-            raise NetlistError(f"the netlist holds no device of kind {', '.join(missing)}")
+        found = _found(args.netlists, kinds, args.cells)
     except (OSError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(save_lines(found, kinds, "python -m kakora.stress --save " + " ".join(argv)), end="")
+    print(save_lines(found, kinds, "python -m kakora.stress --save " + " ".join(argv), args.cells), end="")
     return 0
 
 

@@ -94,3 +94,100 @@ def test_save_cards_list_each_terminal_once(tmp_path, capsys):
     cards = [line for line in capsys.readouterr().out.splitlines() if line.startswith(".save")]
     assert cards == [".save v(xdut.mid)", ".save v(in)", ".save v(xdut.x1.tail)", ".save v(out)", ".save v(xdut.x2.tail)"]
     assert stress.main(["--save", "hbt", str(tmp_path / "absent.sp")]) == 1
+
+
+# FORWARD BIAS AND THE DC COLLECTOR-BASE VOLTAGE
+# The top-level diode stands for the bias core: its base and collector share a node.
+BIASED = NETLIST + "xq9 vb vb 0 0 npn13G2 Nx=1\n"
+
+
+def biased_waves(first, second, ramp=0.0):
+    """waves() with the diode at 0.8 V, and the first stage's collector-base voltage ramping down by ramp in the first half."""
+    names, columns = waves(first, second)
+    time = columns[0]
+    mid = columns[names.index("v(xdut.mid)")]
+    mid -= ramp * np.clip(1 - time / 0.5e-9, 0, 1)
+    return names + ["v(vb)"], columns + [np.full_like(time, 0.8)]
+
+
+@pytest.mark.parametrize("first, second, value, who", [(-0.2, -0.1, 0.2, "xdut.x1.xq1"), (-0.1, -0.2, 0.2, "xdut.x2.xq1")])
+def test_forward_bias_in_either_stage(tmp_path, first, second, value, who):
+    names, columns = biased_waves(first, second)
+    path = tmp_path / "run.raw"
+    write_raw(path, names, columns)
+    found = stress.devices(*stress.parse([BIASED]))
+    result = stress.forward(found, rawfile.read(path))
+    assert result[0] == pytest.approx(value, abs=1e-9)
+    assert result[1] == who
+
+
+def test_forward_bias_skips_the_diode_and_stops_at_zero(tmp_path, capsys):
+    names, columns = biased_waves(0.3, 0.6)
+    raw, deck = tmp_path / "run.raw", tmp_path / "deck.sp"
+    write_raw(raw, names, columns)
+    deck.write_text(BIASED)
+    found = stress.devices(*stress.parse([BIASED]))
+    assert stress.forward(found, rawfile.read(raw)) == (pytest.approx(-0.3), "xdut.x1.xq1")
+    assert stress.main([str(raw), str(deck)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["vbc_max_v"]) == 0.0
+    assert float(printed["vcb_max_v"]) == pytest.approx(0.65)
+
+
+def test_only_diodes_fail(tmp_path):
+    names, columns = biased_waves(0.3, 0.6)
+    path = tmp_path / "run.raw"
+    write_raw(path, names, columns)
+    found = stress.devices(*stress.parse(["xq9 vb vb 0 0 npn13G2 Nx=1\n"]))
+    with pytest.raises(stress.NetlistError):
+        stress.forward(found, rawfile.read(path))
+
+
+def test_cells_keep_only_the_devices_inside_them():
+    found = stress.devices(*stress.parse([BIASED]), within=["stage"])
+    assert [entry[1] for entry in found if entry[0] == "hbt"] == ["xdut.x1.xq1", "xdut.x2.xq1"]
+    assert len(stress.devices(*stress.parse([BIASED]))) == len(found) + 1
+    with pytest.raises(stress.NetlistError):
+        stress.devices(*stress.parse([BIASED]), within=["nostage"])
+
+
+@pytest.mark.parametrize("first, second, value, who", [(0.25, 0.4, 0.25, "xdut.x1.xq1"), (0.4, 0.25, 0.25, "xdut.x2.xq1")])
+def test_dc_collector_base_is_the_mean_over_the_window(tmp_path, capsys, first, second, value, who):
+    names, columns = biased_waves(first, second, ramp=0.5)
+    raw, deck = tmp_path / "run.raw", tmp_path / "deck.sp"
+    write_raw(raw, names, columns)
+    deck.write_text(BIASED)
+    args = [str(raw), str(deck), "--cells", "stage", "--from", "0.5e-9", "--dc"]
+    assert stress.main(args) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    # the second stage's output carries a 0.05 V spike in one of six points of the window
+    expected = value + (0.05 / 6 if who == "xdut.x2.xq1" else 0.0)
+    assert float(printed["vcb_dc_min_v"]) == pytest.approx(expected, abs=1e-5)
+    assert f"least hbt at dc: {who} cb" in out
+    # over the whole run the ramp pulls the first stage down to VCB - 0.5 at the start
+    found = stress.devices(*stress.parse([BIASED]), within=["stage"])
+    whole = stress.least_settled(found, rawfile.read(raw), (0.0, 1e-9))
+    assert whole[1] == "xdut.x1.xq1"
+
+
+def test_dc_figure_fails_without_a_window_or_with_missing_points(tmp_path):
+    names, columns = biased_waves(0.3, 0.4)
+    raw, deck = tmp_path / "run.raw", tmp_path / "deck.sp"
+    write_raw(raw, names, columns)
+    deck.write_text(BIASED)
+    with pytest.raises(SystemExit):
+        stress.main([str(raw), str(deck), "--dc"])
+    assert stress.main([str(raw), str(deck), "--dc", "--from", "2e-9"]) == 1
+    assert stress.main([str(raw), str(deck), "--dc", "--from", "0", "--cells", "nostage"]) == 1
+    write_raw(raw, names[:2] + names[3:], columns[:2] + columns[3:])
+    assert stress.main([str(raw), str(deck), "--dc", "--from", "0", "--cells", "stage"]) == 1
+
+
+def test_save_cards_inside_cells(tmp_path, capsys):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(BIASED)
+    assert stress.main(["--save", "hbt", str(deck), "--cells", "stage"]) == 0
+    cards = [line for line in capsys.readouterr().out.splitlines() if line.startswith(".save")]
+    assert ".save v(vb)" not in cards
+    assert cards == [".save v(xdut.mid)", ".save v(in)", ".save v(xdut.x1.tail)", ".save v(out)", ".save v(xdut.x2.tail)"]
