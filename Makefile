@@ -22,6 +22,13 @@ build/benches/eye_save.inc build/benches/wake_save.inc: build/benches/%_save.inc
 	@mkdir -p build/benches
 	$(PYTHON) -m kakora.stress --save hbt $< spice/kakora_lane.spice $(NETLISTS) > $@
 
+# The op bench judges the signal path alone, because the bias core's diodes hold VCB at zero
+stimulus: build/benches/op_save.inc
+
+build/benches/op_save.inc: benches/op.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py
+	@mkdir -p build/benches
+	$(PYTHON) -m kakora.stress --save hbt $< spice/kakora_lane.spice $(NETLISTS) --cells kakora_tia,kakora_ch,kakora_pa,kakora_buf > $@
+
 build/benches/pd_save.inc: benches/pd.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py
 	@mkdir -p build/benches
 	$(PYTHON) -m kakora.stress --save hbt,lv,hv $< spice/kakora_lane.spice $(NETLISTS) > $@

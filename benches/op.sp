@@ -1,4 +1,4 @@
-kakora op: active power with a 20 uA input, taken from a transient
+kakora op: active power and the signal path's DC collector-base voltages with a 20 uA input, from a transient
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES
@@ -27,8 +27,12 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 .options method=gear reltol=1e-4
+* SAVED NODES, the signal path's HBT terminals and the supplies
+.include $ROOT/build/benches/op_save.inc
+.save v(vcc) v(vddd) i(vcc) i(vddd)
+
 .control
-tran 10p 40n
+tran 100p 40n
 meas tran icc avg i(vcc) from=20n to=40n
 meas tran iddd avg i(vddd) from=20n to=40n
 meas tran vccv avg v(vcc) from=20n to=40n
@@ -36,5 +40,6 @@ meas tran vdddv avg v(vddd) from=20n to=40n
 let power_mw = -(icc * vccv + iddd * vdddv) * 1e3
 let icc_ma = -icc * 1e3
 print power_mw icc_ma
+write op.raw
 .endc
 .end
