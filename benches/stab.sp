@@ -16,6 +16,9 @@ rt0 low ctl_t0 1k
 rt1 high ctl_t1 1k
 rt2 low ctl_t2 1k
 
+* PHOTODIODE DC, shared by the three copies
+.param iin=20u
+
 * LEVEL SHIFTERS shared by the two open loops
 xls_pd ctl_pd pd_h pdb_h vddd vcc 0 kakora_ls
 xls_pre ctl_pre pre_h preb_h vddd vcc 0 kakora_ls
@@ -28,7 +31,7 @@ xls_t2 ctl_t2 t2_h t2b_h vddd vcc 0 kakora_ls
 * NORMAL MODE LOOP, opened at inj
 * The inductor closes the loop at DC, the capacitor holds the loop side at AC ground, and the
 * test current enters the front end's side. The returned current is i(vbn).
-iphn 0 pdn dc 20u
+iphn 0 pdn dc {iin}
 cpdn pdn 0 19f
 xfn pdn injn outpn outnn ibn pd_h pdb_h pre_h t0_h t1_h t2_h vcc 0 kakora_front
 xon outpn outnn retn slow_h slowb_h pre_h pd_h ibn vcc 0 kakora_ocl
@@ -41,7 +44,7 @@ cloadpn outpn 0 100f
 cloadnn outnn 0 100f
 
 * FAST MODE LOOP
-iphf 0 pdf dc 20u
+iphf 0 pdf dc {iin}
 cpdf pdf 0 19f
 xff pdf injf outpf outnf ibf pd_h pdb_h pre_h t0_h t1_h t2_h vcc 0 kakora_front
 xof outpf outnf retf fast_h fastb_h pre_h pd_h ibf vcc 0 kakora_ocl
@@ -54,7 +57,7 @@ cloadpf outpf 0 100f
 cloadnf outnf 0 100f
 
 * CLOSED LANE for the TIA and Cherry-Hooper responses
-iphoto 0 pd dc 20u ac 1
+iphoto 0 pd dc {iin} ac 1
 cpd pd 0 19f
 xlane pd outp outn ctl_pd ctl_pre ctl_slow ctl_t0 ctl_t1 ctl_t2 vcc vddd 0 kakora_lane
 rload outp outn 100

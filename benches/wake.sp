@@ -1,4 +1,4 @@
-kakora wake: sequencer in d_cosim, wake-up from power-down with 20 uA held at the input, trim code 2
+kakora wake: sequencer in d_cosim, wake-up from power-down with the input DC held, settled offset at the operating point, trim code 2
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES
@@ -6,7 +6,8 @@ vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 
 * PHOTODIODE, held through power-down
-iphoto 0 pd dc 20u
+.param iin=20u
+iphoto 0 pd dc {iin}
 cpd pd 0 19f
 
 * CLOCK, RESET AND WAKE
@@ -57,27 +58,41 @@ cloadn outn 0 100f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1n 4.7u 0 1n
+* The run ends 200 ns after the latest ready that the wake row allows
+tran 1n 710n 0 1n
 let vdiff = v(outp) - v(outn)
 let half = 0.5 * v(vddd)[0]
+
+* SETTLED OFFSET, from the operating point at the start of the run
+* d_cosim's Icarus image runs once a session, so no separate op can share the run's mismatch draw. At
+* the transient's operating point d_cosim holds every output at 0, so the lane solves in normal mode
+* with the loop closed at DC. The figure is printed only after that is checked.
+let settled = abs(vdiff[0])
+if v(ctl_pd)[0] lt half and v(ctl_pre)[0] lt half and v(ctl_fast)[0] lt half
+  let offset_settled_mv = settled * 1e3
+  print offset_settled_mv
+else
+  echo "wake: the operating point is not in normal mode, so it gives no settled offset"
+end
 
 * WAKE TO READY
 meas tran t_wake when v(wake)=$&half rise=1
 meas tran t_ready when v(ready)=$&half rise=1
 let wake_ns = (t_ready - t_wake) * 1e9
 
-* OFFSET, over 200 ns from ready and once the normal-mode loop has settled 4 us later
+* OFFSET, over 200 ns from ready
 let window_end = t_ready + 200e-9
-let settled_start = t_ready + 4e-6
-let settled_end = t_ready + 4.2e-6
+let run_end = time[length(time) - 1]
 let vabs = abs(vdiff)
 meas tran offset_window max vabs from=$&t_ready to=$&window_end
-meas tran offset_settled avg vdiff from=$&settled_start to=$&settled_end
-let settled = abs(offset_settled)
 let offset_window_mv = offset_window * 1e3
-let offset_settled_mv = settled * 1e3
-let offset_mv = 1e3 * (offset_window + settled + abs(offset_window - settled)) / 2
-print wake_ns offset_window_mv offset_settled_mv offset_mv
+print wake_ns offset_window_mv
+if window_end le run_end
+  let offset_mv = 1e3 * (offset_window + settled + abs(offset_window - settled)) / 2
+  print offset_mv
+else
+  echo "wake: the run ends before the offset window does"
+end
 write wake.raw
 .endc
 .end
