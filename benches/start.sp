@@ -1,4 +1,4 @@
-kakora start: bias settling after a 1 us supply ramp with pd low
+kakora start: bias settling after a 1 us supply ramp with pd low, then bias wake-up from a pd release with the supply steady
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES, ramped together
@@ -10,8 +10,10 @@ iphoto 0 pd dc 20u
 cpd pd 0 19f
 
 * CONTROL, static levels through the driver's resistance
+* pd is low through the ramp and its settling, high from 1.6 us and released at 2 us.
 vlow low 0 0
-rpd low ctl_pd 1k
+vpd pd_src 0 pwl(0 0 1.6u 0 1.60005u {vddd} 2u {vddd} 2.00005u 0)
+rpd pd_src ctl_pd 1k
 rpre low ctl_pre 1k
 rfast low ctl_fast 1k
 rt0 low ctl_t0 1k

@@ -12,14 +12,19 @@ class SettleError(Exception):
     """The waveform never settles, or never reaches its working level."""
 
 
-def settling(time, signal, start, band=0.02, tail=50e-9, least=None):
+def settling(time, signal, start, band=0.02, tail=50e-9, least=None, stop=None):
     """Time after start from which the signal stays within band (a share) of its mean over the last tail seconds.
 
     least: the final value must be at least this, else the circuit never started.
+    stop: the window ends here, and the run after it is not read.
     """
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if len(time) != len(signal) or len(time) < 4 or not np.all(np.isfinite(signal)):
         raise SettleError("too few or non-finite samples")
+    if stop is not None:
+        if stop > time[-1]:
+            raise SettleError(f"the run ends before {stop:g} s")
+        time, signal = time[time <= stop], signal[time <= stop]
     if time[-1] - tail < start:
         raise SettleError("the run ends before the final value can be taken")
     final = float(np.mean(signal[time >= time[-1] - tail]))
@@ -41,12 +46,13 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True, help="s")
     parser.add_argument("--band", type=float, default=0.02)
     parser.add_argument("--tail", type=float, default=50e-9, help="s")
+    parser.add_argument("--stop", type=float, help="end of the window, s")
     parser.add_argument("--least", type=float, help="smallest final value of a circuit that started")
     parser.add_argument("--name", default="settle_ns")
     args = parser.parse_args(argv)
     try:
         time, signal = table.pair(args.file, args.column)
-        value, final = settling(time, signal, args.start, args.band, args.tail, args.least)
+        value, final = settling(time, signal, args.start, args.band, args.tail, args.least, args.stop)
     except (table.WaveformError, SettleError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

@@ -44,3 +44,16 @@ def test_command_line(tmp_path, capsys):
     assert settle.main([str(path), "--column", "icc", "--start", "1e-6", "--least", "0.1"]) == 1
     path.write_text("time icc\n0 1\n1e-9 x\n")
     assert settle.main([str(path), "--column", "icc", "--start", "0"]) == 1
+
+
+def test_window_stops_before_a_later_step():
+    signal = exponential(0.5e-6, 40e-9, 0.03) + np.where(TIME >= 1.5e-6, 0.02, 0.0)
+    value, final = settle.settling(TIME, signal, 0.5e-6, stop=1.4e-6)
+    assert value == pytest.approx(40e-9 * np.log(50), rel=0.02)
+    assert final == pytest.approx(0.03, rel=1e-3)
+    late, _ = settle.settling(TIME, signal, 0.5e-6)
+    assert late == pytest.approx(1e-6, rel=0.01)
+    with pytest.raises(settle.SettleError):
+        settle.settling(TIME, signal, 0.5e-6, stop=3e-6)
+    with pytest.raises(settle.SettleError):
+        settle.settling(TIME, signal, 1.2e-6, stop=1.3e-6, tail=200e-9)
