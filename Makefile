@@ -4,16 +4,29 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := kakora_tia kakora_ch kakora_pa kakora_buf kakora_ocl kakora_bias kakora_ls
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-PYTHON ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all netlist rtl stimulus eye test clean
+# PYTHON
+# The project's own venv comes first on the PATH, so sign-off's scripts (python3 -m ...) run in it too.
+HOST_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlist rtl stimulus
+.PHONY: all venv netlist rtl stimulus eye test clean
+
+all: venv netlist rtl stimulus
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 stimulus: build/benches/prbs7.inc build/benches/eye_save.inc build/benches/wake_save.inc build/benches/pd_save.inc
 
-build/benches/prbs7.inc: kakora/stimulus.py kakora/eye.py
+build/benches/prbs7.inc: kakora/stimulus.py kakora/eye.py | $(VENV)/installed
 	@mkdir -p build/benches
 	$(PYTHON) -m kakora.stimulus --name iphoto --nodes "0 pd" --periods 3 > $@
 
@@ -25,11 +38,11 @@ build/benches/eye_save.inc build/benches/wake_save.inc: build/benches/%_save.inc
 # The op bench judges the signal path alone, because the bias core's diodes hold VCB at zero
 stimulus: build/benches/op_save.inc
 
-build/benches/op_save.inc: benches/op.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py
+build/benches/op_save.inc: benches/op.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py | $(VENV)/installed
 	@mkdir -p build/benches
 	$(PYTHON) -m kakora.stress --save hbt $< spice/kakora_lane.spice $(NETLISTS) --cells kakora_tia,kakora_ch,kakora_pa,kakora_buf > $@
 
-build/benches/pd_save.inc: benches/pd.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py
+build/benches/pd_save.inc: benches/pd.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py | $(VENV)/installed
 	@mkdir -p build/benches
 	$(PYTHON) -m kakora.stress --save hbt,lv,hv $< spice/kakora_lane.spice $(NETLISTS) > $@
 

@@ -71,10 +71,11 @@ The second runs every test, as CI does.
     make test
 
 The project needs IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its Icarus
-bridge `ivlng.so`, xschem, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run`
-installs them in `.venv`), and `signoff`, the sign-off command of this machine, which judges every
-row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-Everything not met yet is listed in `signoff/pending`, which `make test` prints.
+bridge `ivlng.so`, xschem, Icarus Verilog, Python 3 with its venv module (both commands install
+numpy, scipy, matplotlib and pytest from `requirements.txt` into `.venv` first), and `signoff`, the
+sign-off command of this machine, which judges every row of the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. Everything not met yet is listed in `signoff/pending`,
+which `make test` prints.
 
 ## Layout of the repository
 
