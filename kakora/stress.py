@@ -144,7 +144,7 @@ def forward(found, waves, window=None):
     return result
 
 
-def least_settled(found, waves, window):
+def least_dc(found, waves, window):
     """(volts, device) of the smallest mean V(C) - V(B) over the window."""
     voltage = _reader(waves, window)
     result = None
@@ -190,7 +190,7 @@ def main(argv=None):
         if "hbt" in kinds:
             result["forward"] = forward(found, waves, window)
         if args.dc:
-            result["dc"] = least_settled(found, waves, window)
+            result["dc"] = least_dc(found, waves, window)
     except (OSError, WaveformError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

@@ -167,7 +167,7 @@ def test_dc_collector_base_is_the_mean_over_the_window(tmp_path, capsys, first, 
     assert f"least hbt at dc: {who} cb" in out
     # over the whole run the ramp pulls the first stage down to VCB - 0.5 at the start
     found = stress.devices(*stress.parse([BIASED]), within=["stage"])
-    whole = stress.least_settled(found, rawfile.read(raw), (0.0, 1e-9))
+    whole = stress.least_dc(found, rawfile.read(raw), (0.0, 1e-9))
     assert whole[1] == "xdut.x1.xq1"
 
 
