@@ -58,6 +58,7 @@ cloadn outn 0 100f
 .control
 set wr_vecnames
 set wr_singlescale
+
 * The run ends 200 ns after the latest ready that the wake row allows
 tran 1n 710n 0 1n
 let vdiff = v(outp) - v(outn)
@@ -68,7 +69,9 @@ let half = 0.5 * v(vddd)[0]
 * the transient's operating point d_cosim holds every output at 0, so the lane solves in normal mode
 * with the loop closed at DC. The figure is printed only after that is checked.
 let settled = abs(vdiff[0])
+let normal = 0
 if v(ctl_pd)[0] lt half and v(ctl_pre)[0] lt half and v(ctl_fast)[0] lt half
+  let normal = 1
   let offset_settled_mv = settled * 1e3
   print offset_settled_mv
 else
@@ -87,11 +90,11 @@ let vabs = abs(vdiff)
 meas tran offset_window max vabs from=$&t_ready to=$&window_end
 let offset_window_mv = offset_window * 1e3
 print wake_ns offset_window_mv
-if window_end le run_end
+if window_end le run_end and normal
   let offset_mv = 1e3 * (offset_window + settled + abs(offset_window - settled)) / 2
   print offset_mv
 else
-  echo "wake: the run ends before the offset window does"
+  echo "wake: no offset, because the run ends before the offset window does or the operating point is not in normal mode"
 end
 write wake.raw
 .endc
