@@ -1,4 +1,4 @@
-kakora noise: output noise over the photodiode's transimpedance, trim code 2
+kakora noise: output noise over the photodiode's transimpedance, at the code that the trim search selects
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES
@@ -10,14 +10,17 @@ iphoto 0 pd dc 20u ac 1
 cpd pd 0 19f
 
 * CONTROL, static levels through the driver's resistance
+.param code=2
 vlow low 0 0
-vhigh high 0 {vddd}
+vt0 lt0 0 {vddd * (code - 2 * floor(code / 2))}
+vt1 lt1 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 lt2 0 {vddd * floor(code / 4)}
 rpd low ctl_pd 1k
 rpre low ctl_pre 1k
 rfast low ctl_fast 1k
-rt0 low ctl_t0 1k
-rt1 high ctl_t1 1k
-rt2 low ctl_t2 1k
+rt0 lt0 ctl_t0 1k
+rt1 lt1 ctl_t1 1k
+rt2 lt2 ctl_t2 1k
 
 xlane pd outp outn ctl_pd ctl_pre ctl_fast ctl_t0 ctl_t1 ctl_t2 vcc vddd 0 kakora_lane
 
