@@ -18,7 +18,7 @@ SEARCH_SUPPLIES = {"vcc": 2.5, "vddd": 1.2}
 SEARCH_TEMP = 27.0
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such (vector|variable|command)"
-                   r"|unable to open|undefined parameter|singular matrix|failed!\s*$", re.I)
+                   r"|unable to open|undefined parameter|singular matrix|is not available|failed!\s*$", re.I)
 
 
 class TrimError(Exception):

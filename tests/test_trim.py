@@ -141,3 +141,10 @@ def test_search_and_bench_run_in_ngspice(tmp_path, monkeypatch, capsys):
 def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.chdir(CASES)
     assert run(tmp_path, tmp_path / "absent.spice") == 1
+
+
+@needs_ngspice
+@pytest.mark.parametrize("control", ["print v(nosuch)", "meas op level find v(a) at=1"])
+def test_ngspice_that_complains_but_exits_zero_fails(tmp_path, control):
+    with pytest.raises(trim.TrimError, match="ngspice failed"):
+        trim.simulate(f"x\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{control}\nwrdata out.txt v(a)\n.endc\n.end\n", tmp_path, "bad")
