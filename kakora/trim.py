@@ -1,4 +1,4 @@
-"""Peaking trim: the lane's step response at each code, and the fastest code whose overshoot stays within bounds."""
+"""Peaking trim: the lane's step response at each code, and the fastest code whose overshoot stays within the limit."""
 
 import argparse
 import re
@@ -12,8 +12,8 @@ from . import table
 
 CODES = tuple(range(8))
 OVERSHOOT_LIMIT = 10.0  # percent
-REFERENCE = (240e-12, 340e-12)  # after the step, ahead of the CB shelf's drift
-LEAST_GAIN = 100.0  # ohm; below it the lane did not amplify the step
+REFERENCE = (240e-12, 340e-12)  # after the step, before the CB shelf's drift grows
+LEAST_GAIN = 100.0  # ohm, below which the lane did not amplify the step
 SEARCH_SUPPLIES = {"vcc": 2.5, "vddd": 1.2}
 SEARCH_TEMP = 27.0
 
@@ -40,8 +40,6 @@ def step_figures(time, signal, current, reference=REFERENCE, least=LEAST_GAIN):
         raise TrimError("the input current holds no rising step")
     begin = _crossing(time, current, low + 0.01 * (high - low), 0)
     step = _crossing(time, current, (low + high) / 2, 0)
-    if time[0] >= begin:
-        raise TrimError("the waveform has no samples before the step")
     if time[-1] < step + reference[1]:
         raise TrimError(f"the run ends {(time[-1] - step) * 1e12:.0f} ps after the step, before the reference window")
 
@@ -104,8 +102,9 @@ def compose(template, header, netlist, root, code=None):
 def simulate(deck, folder, name):
     """Run ngspice on the deck as NAME.sp in folder, logging to NAME.log. Returns the log's text."""
     folder = Path(folder)
-    for target in re.findall(r"(?im)^\s*(?:wrdata|write)\s+([^\s{}$]+)", deck):
-        (folder / target).unlink(missing_ok=True)
+    for target in re.findall(r"(?im)^\s*(?:wrdata|write)\s+(\S+)", deck):
+        if not re.search(r"[{$]", target):
+            (folder / target).unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     # Without stdbuf, a message on stderr can land inside a printed number
@@ -143,6 +142,8 @@ def search_figures(folder, text):
 
 def search(folder, header, netlist, root, template):
     """Run the step of every code in one ngspice session, print each code's figures, and return (code, within, figures)."""
+    for old in Path(folder).glob("step_*.txt"):
+        old.unlink()
     text = simulate(compose(template, header, netlist, root), folder, "step")
     figures = search_figures(folder, text)
     code, within = select(figures)
@@ -186,7 +187,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
-        code, within, figures = search(args.folder, args.header, args.netlist, root, args.step)
+        code, _, figures = search(args.folder, args.header, args.netlist, root, args.step)
         name = Path(args.template).stem
         text = simulate(compose(args.template, args.header, args.netlist, root, code), args.folder, name)
         found = temperatures(text)
@@ -197,8 +198,8 @@ def main(argv=None):
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"code = {code}")
-    print(f"overshoot_pct = {figures[code]['overshoot']:.4f}")
-    print(f"rise_ps = {figures[code]['rise'] * 1e12:.3f}")
+    print(f"step_overshoot_pct = {figures[code]['overshoot']:.4f}")
+    print(f"step_rise_ps = {figures[code]['rise'] * 1e12:.3f}")
     for figure, value in values.items():
         print(f"{figure} = {value:.6g}")
     return 0
