@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 TIME = np.arange(0, 400e-12, 0.5e-12)
 CURRENT = np.interp(TIME, [0, 20e-12, 30e-12, 1], [20e-6, 20e-6, 22e-6, 22e-6])
 NATURAL = 1e11
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" * 8
 
 
 def second_order(time, zeta, start=25e-12):
@@ -26,9 +25,6 @@ def step_files(folder, zetas, vcc=2.5):
         signal = 0.1 + 0.014 * second_order(TIME, zeta)
         write_table(folder / f"step_{code}.txt", ["time", "vdiff", "iphoto", "vcc", "vddd"],
                     [TIME, signal, CURRENT, np.full_like(TIME, vcc), np.full_like(TIME, 1.2)])
-
-
-LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" * 8
 
 
 def test_second_order_step_gives_its_overshoot_and_rise():
@@ -77,7 +73,7 @@ def test_least_overshoot_wins_when_every_code_overshoots(order):
 
 
 def test_folder_of_steps_selects_the_fastest_within_ten_percent(tmp_path):
-    # Overshoot 37, 25, 16, 9.5, 4.6, 1.5, 0.2 and 0 %: code 3
+    # Overshoot falls from 37% at code 0 to 9.5% at code 3 and none at code 7
     step_files(tmp_path, [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.99])
     figures = trim.search_figures(tmp_path, LOG)
     assert trim.select(figures) == (3, True)
@@ -126,7 +122,6 @@ def run(tmp_path, header, *extra):
                       "--folder", str(tmp_path), "--temp", "85", "--step", "trim_step.sp", "--figure", "code_seen", *extra])
 
 
-@needs_ngspice
 def test_search_and_bench_run_in_ngspice(tmp_path, monkeypatch, capsys):
     # The header sets 85 C, which the search overrides and the bench keeps
     monkeypatch.chdir(CASES)
@@ -137,13 +132,11 @@ def test_search_and_bench_run_in_ngspice(tmp_path, monkeypatch, capsys):
     assert "trim selects code 3, the fastest" in printed
 
 
-@needs_ngspice
 def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.chdir(CASES)
     assert run(tmp_path, tmp_path / "absent.spice") == 1
 
 
-@needs_ngspice
 @pytest.mark.parametrize("control", ["print v(nosuch)", "meas op level find v(a) at=1"])
 def test_ngspice_that_complains_but_exits_zero_fails(tmp_path, control):
     with pytest.raises(trim.TrimError, match="ngspice failed"):
