@@ -4,98 +4,131 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=inn}
-C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=outp}
-C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=outn}
-C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=ib}
-C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vcc}
-C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=gnd}
-T {TRANSCONDUCTANCE STAGE} -40 -120 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=xn}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ea}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
-T {Nx=2 at 0.5 mA per emitter} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=xp}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=inn}
-C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=eb}
-C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=gnd}
-T {matches Q1} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 640 0 0 0 {name=R1 w=6e-6 l=7.335e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 640 -30 0 0 {name=l9 lab=ea}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l10 lab=eb}
-T {small degeneration, CH gain about 13 dB} 680 40 0 0 0.2 0.2 {}
-T {TRANSIMPEDANCE STAGE} -40 300 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 420 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 20 390 0 1 {name=l11 lab=outp}
-C {devices/lab_pin.sym} -20 420 0 0 {name=l12 lab=xn}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l13 lab=tail}
-C {devices/lab_pin.sym} 20 420 0 1 {name=l14 lab=gnd}
-T {Nx=2 at 1 mA per emitter} 40 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 320 420 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 340 390 0 1 {name=l15 lab=outn}
-C {devices/lab_pin.sym} 300 420 0 0 {name=l16 lab=xp}
-C {devices/lab_pin.sym} 340 450 0 1 {name=l17 lab=tail}
-C {devices/lab_pin.sym} 340 420 0 1 {name=l18 lab=gnd}
-T {matches Q3} 360 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 640 420 0 0 {name=R2 w=2e-6 l=90.63e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 640 390 0 0 {name=l19 lab=outp}
-C {devices/lab_pin.sym} 640 450 0 0 {name=l20 lab=xn}
-T {shunt feedback, sets the transimpedance} 680 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 960 420 0 0 {name=R3 w=2e-6 l=90.63e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 960 390 0 0 {name=l21 lab=outn}
-C {devices/lab_pin.sym} 960 450 0 0 {name=l22 lab=xp}
-T {matches R2} 1000 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1280 420 0 0 {name=R4 w=4e-6 l=113.32e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1280 390 0 0 {name=l23 lab=vcc}
-C {devices/lab_pin.sym} 1280 450 0 0 {name=l24 lab=outp}
-T {3 mA, 0.6 V drop sets the PA base level} 1320 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1600 420 0 0 {name=R5 w=4e-6 l=113.32e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1600 390 0 0 {name=l25 lab=vcc}
-C {devices/lab_pin.sym} 1600 450 0 0 {name=l26 lab=outn}
-T {matches R4} 1640 460 0 0 0.2 0.2 {}
-T {BIAS} -40 720 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l27 lab=ib}
-C {devices/lab_pin.sym} -20 840 0 0 {name=l28 lab=ib}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l29 lab=gnd}
-C {devices/lab_pin.sym} 20 840 0 1 {name=l30 lab=gnd}
-T {diode, 100 uA at about 0.3 V overdrive} 40 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 840 0 0 {name=M2 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 810 0 1 {name=l31 lab=ea}
-C {devices/lab_pin.sym} 300 840 0 0 {name=l32 lab=ib}
-C {devices/lab_pin.sym} 340 870 0 1 {name=l33 lab=gnd}
-C {devices/lab_pin.sym} 340 840 0 1 {name=l34 lab=gnd}
-T {split tail 1 mA} 360 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 840 0 0 {name=M3 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 810 0 1 {name=l35 lab=eb}
-C {devices/lab_pin.sym} 620 840 0 0 {name=l36 lab=ib}
-C {devices/lab_pin.sym} 660 870 0 1 {name=l37 lab=gnd}
-C {devices/lab_pin.sym} 660 840 0 1 {name=l38 lab=gnd}
-T {split tail 1 mA} 680 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 840 0 0 {name=M4 l=0.5u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 810 0 1 {name=l39 lab=tail}
-C {devices/lab_pin.sym} 940 840 0 0 {name=l40 lab=ib}
-C {devices/lab_pin.sym} 980 870 0 1 {name=l41 lab=gnd}
-C {devices/lab_pin.sym} 980 840 0 1 {name=l42 lab=gnd}
-T {tail 4 mA, 1 mA per emitter} 1000 880 0 0 0.2 0.2 {}
-T {WIRE LOADS} -40 1140 0 0 0.35 0.35 {}
-C {devices/capa.sym} 0 1260 0 0 {name=C1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 20 1250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l43 lab=xn}
-C {devices/lab_pin.sym} 0 1290 0 0 {name=l44 lab=gnd}
-C {devices/capa.sym} 320 1260 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 340 1250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 1230 0 0 {name=l45 lab=xp}
-C {devices/lab_pin.sym} 320 1290 0 0 {name=l46 lab=gnd}
-C {devices/capa.sym} 640 1260 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 660 1250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 640 1230 0 0 {name=l47 lab=outp}
-C {devices/lab_pin.sym} 640 1290 0 0 {name=l48 lab=gnd}
-C {devices/capa.sym} 960 1260 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 980 1250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 960 1230 0 0 {name=l49 lab=outn}
-C {devices/lab_pin.sym} 960 1290 0 0 {name=l50 lab=gnd}
+T {TRANSCONDUCTANCE STAGE} -520 -450 0 0 0.35 0.35 {}
+T {TRANSIMPEDANCE STAGE} 560 -450 0 0 0.35 0.35 {}
+T {BIAS} -680 380 0 0 0.35 0.35 {}
+C {devices/ipin.sym} -700 0 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -700 260 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 1060 -240 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} 1060 -200 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -700 300 0 0 {name=p5 lab=ib}
+C {devices/iopin.sym} -720 -480 0 1 {name=p6 lab=vcc}
+C {devices/iopin.sym} -720 560 0 1 {name=p7 lab=gnd}
+N -720 -480 1040 -480 {lab=vcc}
+N -720 560 1040 560 {lab=gnd}
+C {sg13g2_pr/npn13G2.sym} -460 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -440 0 0 1 {name=l1 lab=gnd}
+T {Q1a, Q1b: Nx=2 at 0.5 mA per emitter,
+in halves for the common-centroid quad} -600 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -340 0 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -320 0 0 1 {name=l2 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 80 0 0 1 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 60 0 0 0 {name=l3 lab=gnd}
+T {Q2a, Q2b: match Q1a, Q1b} -100 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -40 0 0 1 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l4 lab=gnd}
+C {sg13g2_pr/rsil.sym} -200 170 0 0 {name=R1 w=6e-6 l=7.335e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {small degeneration,
+CH gain about 13 dB} -250 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 460 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 480 0 0 1 {name=l5 lab=gnd}
+T {Nx=2 at 1 mA
+per emitter} 500 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 0 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l6 lab=gnd}
+T {matches Q3} 680 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 -120 0 0 {name=R2 w=2e-6 l=90.63e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {shunt feedback,
+sets the transimpedance} 310 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 -120 0 0 {name=R3 w=2e-6 l=90.63e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {matches R2} 840 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 480 -360 0 0 {name=R4 w=4e-6 l=113.32e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {3 mA, 0.6 V drop sets
+the PA base level} 340 -375 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 760 -360 0 0 {name=R5 w=4e-6 l=113.32e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {matches R4} 660 -375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -620 360 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -600 360 0 1 {name=l7 lab=gnd}
+T {diode, 100 uA at
+about 0.3 V overdrive} -680 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 360 0 0 {name=M2 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 360 0 1 {name=l8 lab=gnd}
+T {split tail 1 mA} -360 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 360 0 1 {name=M3 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 0 360 0 0 {name=l9 lab=gnd}
+T {split tail 1 mA} -140 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 360 0 0 {name=M4 l=0.5u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 360 0 1 {name=l10 lab=gnd}
+T {tail 4 mA, 1 mA per emitter} 640 420 0 0 0.2 0.2 {}
+N -700 0 -480 0 {lab=inp}
+N -360 0 -400 0 {lab=inp}
+N -400 0 -400 120 {lab=inp}
+N -400 120 -520 120 {lab=inp}
+N -520 120 -520 0 {lab=inp}
+N -440 -30 -440 -60 {lab=xn}
+N -320 -30 -320 -60 {lab=xn}
+N -440 -60 -320 -60 {lab=xn}
+N -380 -60 -380 -300 {lab=xn}
+N -380 -300 300 -300 {lab=xn}
+N 300 -300 300 -40 {lab=xn}
+N 300 -40 360 -40 {lab=xn}
+C {devices/lab_wire.sym} -180 -300 0 0 {name=l11 lab=xn}
+N -440 30 -440 60 {lab=ea}
+N -320 30 -320 60 {lab=ea}
+N -440 60 -320 60 {lab=ea}
+N -380 60 -380 330 {lab=ea}
+N -380 140 -200 140 {lab=ea}
+C {devices/lab_wire.sym} -380 240 3 0 {name=l12 lab=ea}
+N -700 260 100 260 {lab=inn}
+N 100 260 100 0 {lab=inn}
+N -20 0 20 0 {lab=inn}
+N 20 0 20 120 {lab=inn}
+N 20 120 100 120 {lab=inn}
+N -60 -30 -60 -60 {lab=xp}
+N 60 -30 60 -60 {lab=xp}
+N -60 -60 60 -60 {lab=xp}
+N 0 -60 0 -160 {lab=xp}
+N 0 -160 240 -160 {lab=xp}
+N 240 -160 240 220 {lab=xp}
+N 240 220 980 220 {lab=xp}
+N 980 220 980 -40 {lab=xp}
+N 980 -40 880 -40 {lab=xp}
+C {devices/lab_wire.sym} 160 -160 0 0 {name=l13 lab=xp}
+N -60 30 -60 60 {lab=eb}
+N 60 30 60 60 {lab=eb}
+N -60 60 60 60 {lab=eb}
+N 0 60 0 330 {lab=eb}
+N -200 200 0 200 {lab=eb}
+C {devices/lab_wire.sym} 0 300 3 0 {name=l14 lab=eb}
+N 360 -90 360 0 {lab=xn}
+N 360 0 440 0 {lab=xn}
+N 360 -150 360 -180 {lab=outp}
+N 360 -180 480 -180 {lab=outp}
+N 480 -480 480 -390 {lab=vcc}
+N 480 -330 480 -30 {lab=outp}
+N 480 -240 1060 -240 {lab=outp}
+N 880 -90 880 0 {lab=xp}
+N 880 0 800 0 {lab=xp}
+N 880 -150 880 -180 {lab=outn}
+N 880 -180 760 -180 {lab=outn}
+N 760 -480 760 -390 {lab=vcc}
+N 760 -330 760 -30 {lab=outn}
+N 760 -200 1060 -200 {lab=outn}
+N 480 30 480 100 {lab=tail}
+N 760 30 760 100 {lab=tail}
+N 480 100 760 100 {lab=tail}
+N 620 100 620 330 {lab=tail}
+C {devices/lab_wire.sym} 620 180 3 0 {name=l15 lab=tail}
+N -600 330 -600 300 {lab=ib}
+N -700 300 -660 300 {lab=ib}
+N -660 300 -600 300 {lab=ib}
+N -660 300 -660 460 {lab=ib}
+N -660 360 -640 360 {lab=ib}
+N -660 460 580 460 {lab=ib}
+N -420 360 -420 460 {lab=ib}
+N 40 360 40 460 {lab=ib}
+N 580 360 580 460 {lab=ib}
+N -600 390 -600 560 {lab=gnd}
+N -380 390 -380 560 {lab=gnd}
+N 0 390 0 560 {lab=gnd}
+N 620 390 620 560 {lab=gnd}
