@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 
-.PHONY: all netlist rtl stimulus eye test clean
+.PHONY: all netlist rtl stimulus layout pictures eye test clean
 
-all: netlist rtl stimulus
+all: netlist rtl stimulus layout
 
 stimulus: build/benches/prbs7.inc build/benches/eye_save.inc build/benches/wake_save.inc build/benches/pd_save.inc
 
@@ -44,6 +44,23 @@ rtl: build/rtl/kakora_seq.vvp
 build/rtl/kakora_seq.vvp: rtl/kakora_seq.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s kakora_seq -o $@ $<
+
+# Magic draws each cell on the kit's PCells. A script that stops early leaves no GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := kakora_ch
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/kakora.tcl layout/devices.py
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $* $@ --script layout/$*.tcl
 
 # The whole lane at the typical corner, with the eye diagram
 eye: all
