@@ -47,7 +47,7 @@ build/rtl/kakora_seq.vvp: rtl/kakora_seq.sv
 
 # Magic draws each cell on the kit's PCells. A script that stops early leaves no GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := kakora_ch
+DRAWN := kakora_ch kakora_tia
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -86,7 +86,7 @@ proc vwire {layer x y1 y2 {width 0.4}} {
 }
 
 # A stack of vias from metal a to metal b, one cut in each
-set cuts {{} via1 via2 via3 via4}
+set cuts {{} via1 via2 via3 via4 via5}
 proc via {x y a b {size 0.4}} {
     global cuts
     set half [expr {$size / 2.0}]
@@ -177,40 +177,56 @@ proc folded {name cell count x y gap {first 1}} {
     return [expr {$x + $count * ($width + $gap) - $gap}]
 }
 
-# One end of a resistor segment (0 the lower, 1 the upper), brought in metal1 to a metal3 line
-proc to_line {name end line_name y} {
+# One end of a resistor segment (0 the lower, 1 the upper), brought in metal1 to a metal3 line,
+# from the middle of its head or at a given x that still touches it
+proc to_line {name end line_name y {x ""}} {
     set head [shape $name m1 $end]
-    set x [lindex [centre $head] 0]
+    if {$x eq ""} {set x [lindex [centre $head] 0]}
     vwire m1 $x $y [lindex [centre $head] 1]
     via $x $y 1 3
     on_line $line_name $y $x
 }
 
-# SG13_HV_NMOS
-# Drains on a metal2 bar high in the fingers, sources on a metal2 plate that runs down to the
-# ground strap, and the gates joined by a poly bar under the device with a contact row on metal1.
-# Returns the drain bar's height.
-proc sink {name ground_top {gate_line 1}} {
+# MOS
+# The source and drain stripes alternate from the left, the even ones first. Each set gets a
+# metal2 bar across the fingers, at the given fraction of the finger's height. Returns the two
+# bars' heights, even first.
+proc bars {name {even 0.25} {odd 0.75}} {
     set stripes [shapes_of $name m1]
     lassign [lindex $stripes 0] x1 y1 x2 y2
-    set drain_y [expr {$y1 + 0.75 * ($y2 - $y1)}]
-    set source_y [expr {$y1 + 0.25 * ($y2 - $y1)}]
+    set heights [list [expr {$y1 + $even * ($y2 - $y1)}] [expr {$y1 + $odd * ($y2 - $y1)}]]
+    set xs {{} {}}
     set n 0
     foreach stripe $stripes {
         set x [lindex [centre $stripe] 0]
-        via $x [expr {$n % 2 ? $drain_y : $source_y}] 1 2
+        via $x [lindex $heights [expr {$n % 2}]] 1 2
+        lset xs [expr {$n % 2}] end+1 $x
         incr n
     }
-    set first [lindex [centre [lindex $stripes 0]] 0]
-    set last [lindex [centre [lindex $stripes end]] 0]
-    set drains [lmap {source drain} $stripes {if {$drain eq ""} break; lindex [centre $drain] 0}]
-    hwire m2 $drain_y [lindex $drains 0] [lindex $drains end]
-    rect m2 [expr {$first - 0.18}] $ground_top [expr {$last + 0.18}] [expr {$source_y + 0.18}]
+    foreach side {0 1} {
+        hwire m2 [lindex $heights $side] [lindex $xs $side 0] [lindex $xs $side end]
+    }
+    return $heights
+}
+
+# The gates joined by a poly bar under the device, with a row of contacts. Returns the row's height.
+proc gates {name} {
     set gates [shapes_of $name poly]
     set left [lindex $gates 0 0]
     set right [lindex $gates end 2]
     set bottom [lindex $gates 0 1]
     rect poly $left [expr {$bottom - 0.52}] $right $bottom
     rect pc [expr {$left + 0.08}] [expr {$bottom - 0.44}] [expr {$right - 0.08}] [expr {$bottom - 0.08}]
+    return [expr {$bottom - 0.26}]
+}
+
+# A sink: sources on a metal2 plate down to the ground strap, drains on a bar high in the fingers.
+# Returns the drain bar's height.
+proc sink {name ground_top} {
+    lassign [bars $name] source_y drain_y
+    set stripes [shapes_of $name m1]
+    rect m2 [expr {[lindex [centre [lindex $stripes 0]] 0] - 0.18}] $ground_top \
+        [expr {[lindex [centre [lindex $stripes end]] 0] + 0.18}] [expr {$source_y + 0.18}]
+    gates $name
     return $drain_y
 }

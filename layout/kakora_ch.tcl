@@ -148,7 +148,7 @@ set gate_y [expr {$sinks_y - 0.44}]
 lassign [lindex [shapes_of M1 m1] 1] x1 y1 x2 y2
 vwire m1 [expr {($x1 + $x2) / 2}] $gate_y [expr {$y1 + 0.5}] 0.3
 set sinks_left [lindex [shape M4a poly 0] 0]
-set sinks_right [lindex [shape M4b poly -1] 2]
+set sinks_right [lindex [shapes_of M4b poly] end 2]
 hwire m1 $gate_y $sinks_left $sinks_right 0.36
 
 finish

@@ -1,0 +1,278 @@
+source layout/kakora.tcl
+
+# SIZES
+set nx_in 1                 ;# each half of Q1 and Q2
+set nx_out 2                ;# Q3, Q4
+set load {3 106.25 5}       ;# R1, R2 w l, in an odd number of segments
+set feedback {1 6.68}       ;# R3a, R3b, R4a, R4b w l
+set cb {29 29 4}            ;# C1 unit w l and count, in two rows
+set reference {5 0.5 1}     ;# M1 w l ng
+set tail {50 0.5 10}        ;# M2
+set follower {100 0.5 20}   ;# M3, M4
+set pullup {10 0.4 2}       ;# M5, M6
+set precharge {20 0.45 4}   ;# M7
+
+# DEVICES
+proc segment {size} {
+    lassign $size w l count
+    return "w=${w}u l=[expr {round($l / $count * 200) / 200.0}]u"
+}
+proc mos {size} {
+    lassign $size w l ng
+    return "w=${w}u l=${l}u ng=$ng"
+}
+devices kakora_tia [list \
+    "kakora_tia_qin npn13G2 Nx=$nx_in" \
+    "kakora_tia_qout npn13G2 Nx=$nx_out" \
+    "kakora_tia_rload rsil [segment $load]" \
+    "kakora_tia_rfeedback rppd w=[lindex $feedback 0]u l=[lindex $feedback 1]u" \
+    "kakora_tia_cb cmim w=[lindex $cb 0]u l=[lindex $cb 1]u" \
+    "kakora_tia_mref nmosHV [mos $reference]" \
+    "kakora_tia_mtail nmosHV [mos $tail]" \
+    "kakora_tia_mfollower nmosHV [mos $follower]" \
+    "kakora_tia_mpullup pmosHV [mos $pullup]" \
+    "kakora_tia_mprecharge nmosHV [mos $precharge]"]
+cellname create kakora_tia
+load kakora_tia
+
+# CHANNEL
+# The npn13G2 stand in two columns about x = 0. Metal2 tracks run up the channel between them.
+set pitch 0.9
+foreach net {outn inp c1 tail c2 inn outp} n {-3 -2 -1 0 1 2 3} {
+    set column($net) [expr {$n * $pitch}]
+}
+set column(vcc) $column(tail)
+set row 7.11
+
+# INPUT QUAD, Q1a Q2a over Q2b Q1b
+set offset [expr {($nx_in - 1) * 0.925}]
+set x [expr {5.0 + $offset}]
+foreach {name column_x y} [list Q1a -$x 1 Q2a $x 1 Q2b -$x -1 Q1b $x -1] {
+    place $name kakora_tia_qin [expr {$column_x - $offset}] [expr {$y * $row / 2}]
+}
+foreach {name base collector} {Q1a inp c1  Q2a inn c2  Q2b inn c2  Q1b inp c1} {
+    npn_to_track $name base $base
+    npn_to_track $name collector $collector
+    npn_to_track $name emitter tail
+}
+
+# FOLLOWERS
+set offset [expr {($nx_out - 1) * 0.925}]
+set pair_x [expr {6.0 + $offset}]
+set pair_y [expr {1.5 * $row}]
+place Q3 kakora_tia_qout [expr {-$pair_x - $offset}] $pair_y
+place Q4 kakora_tia_qout [expr {$pair_x - $offset}] $pair_y
+foreach {name base emitter} {Q3 c1 outn  Q4 c2 outp} {
+    npn_to_track $name base $base
+    npn_to_track $name collector vcc
+    npn_to_track $name emitter $emitter
+}
+
+# LOADS AND PULL-UPS
+# R1 R2 side by side over the followers, with room between them for the vcc track, and the
+# pull-ups M5 and M6 at the ends of the row. Lines under the row gather their lower ends.
+set y [expr {$pair_y + 4.5}]
+foreach net {c1 c2 outn outp pdb} {
+    set line_y($net) $y
+    set y [expr {$y + 0.8}]
+}
+set resistors_y [expr {$y + 0.8}]
+set gap 1.0
+lassign $load load_w - load_count
+set width [expr {$load_count * ($load_w + $gap) - $gap}]
+folded R1_ kakora_tia_rload $load_count [expr {-1.0 - $width}] $resistors_y $gap 0
+folded R2_ kakora_tia_rload $load_count 1.0 $resistors_y $gap
+set last_load [expr {$load_count - 1}]
+foreach {name net} [list R1_$last_load c1 R2_0 c2] {
+    to_line $name 0 $net $line_y($net) $column($net)
+}
+foreach net {c1 c2 outn outp} {
+    via $column($net) $line_y($net) 2 3
+    on_track $net $line_y($net)
+    on_line $net $line_y($net) $column($net)
+}
+lassign $extent(kakora_tia_mpullup) pullup_left pullup_bottom pullup_right pullup_top
+set x [expr {-1.0 - $width - 2.0 - $pullup_right}]
+place M5 kakora_tia_mpullup $x $resistors_y
+place M6 kakora_tia_mpullup [expr {-$x}] $resistors_y h
+set top [lindex [shape R1_0 m1 1] 3]
+set vcc_y [expr {$top + 2.5}]
+foreach {name net} {M5 outn M6 outp} {
+    lassign [bars $name 0.75 0.25] source_y drain_y
+    set stripes [shapes_of $name m1]
+    set gates [shapes_of $name poly]
+    set tap_y [expr {[lindex $gates 0 3] + 1.2}]
+    foreach stripe [list [lindex $stripes 0] [lindex $stripes end]] {
+        vwire m2 [lindex [centre $stripe] 0] $source_y [expr {$vcc_y + 0.5}]
+        via [lindex [centre $stripe] 0] $tap_y 1 2
+        via [lindex [centre $stripe] 0] [expr {$vcc_y + 0.5}] 1 2
+    }
+    set drain [lindex [centre [lindex $stripes 1]] 0]
+    vwire m2 $drain $drain_y $line_y($net)
+    via $drain $line_y($net) 2 3
+    on_line $net $line_y($net) $drain
+    set gate_y [gates $name]
+    set gate_x [expr {$name eq "M5" ? [lindex $gates 0 0] - 0.8 : [lindex $gates end 2] + 0.8}]
+    hwire m1 $gate_y $gate_x [lindex [centre [lindex $gates 0]] 0] 0.36
+    vwire m1 $gate_x $gate_y $line_y(pdb)
+    via $gate_x $line_y(pdb) 1 3
+    on_line pdb $line_y(pdb) $gate_x
+
+    # Well tie just over the device, joined to the source straps
+    set x1 [expr {[lindex $gates 0 0] - 0.9}]
+    set x2 [expr {[lindex $gates end 2] + 0.9}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$resistors_y - 0.62}] [expr {$x2 + 0.4}] [expr {$tap_y + 0.75}]
+    rect nsd $x1 [expr {$tap_y - 0.35}] $x2 [expr {$tap_y + 0.35}]
+    rect nsc [expr {$x1 + 0.1}] [expr {$tap_y - 0.25}] [expr {$x2 - 0.1}] [expr {$tap_y + 0.25}]
+}
+
+# FEEDBACK
+# R3a R4a R4b R3b under the quad, the R4 halves at the channel and the R3 halves outside the
+# outn and outp tracks. Lines above gather their upper ends and lines below their lower ends.
+set quad_bottom [expr {-$row / 2 - 3.33}]
+set y [expr {$quad_bottom - 0.7}]
+foreach net {outn outp} {
+    set rf_y($net) $y
+    set y [expr {$y - 0.8}]
+}
+lassign $feedback feedback_w feedback_l
+lassign $extent(kakora_tia_rfeedback) - - - rf_top
+set feedback_y [expr {$y - 0.2 - $rf_top}]
+foreach {name centre} {R3a -3.6 R4a -0.9 R4b 0.9 R3b 3.6} {
+    place $name kakora_tia_rfeedback [expr {$centre - $feedback_w / 2.0}] $feedback_y
+}
+set y [expr {$feedback_y - 1.3}]
+foreach net {inp inn} {
+    set rf_y($net) $y
+    set y [expr {$y - 0.8}]
+}
+foreach {name top bottom} {R3a outn inp  R4a outp inn  R4b outp inn  R3b outn inp} {
+    to_line $name 1 rf_$top $rf_y($top)
+    to_line $name 0 rf_$bottom $rf_y($bottom)
+}
+foreach net {outn outp inp inn} {
+    via $column($net) $rf_y($net) 2 3
+    on_track $net $rf_y($net)
+    on_line rf_$net $rf_y($net) $column($net)
+}
+
+# PRECHARGE SWITCH
+# M7 beside the feedback resistors: inn on its drains, outp on its sources
+lassign $extent(kakora_tia_mprecharge) switch_left - switch_right
+set x [expr {6.0 - $switch_left}]
+place M7 kakora_tia_mprecharge $x [expr {$rf_y(inn) + 1.4}]
+lassign [bars M7 0.75 0.25] outp_y inn_y
+foreach {net y} [list outp $outp_y inn $inn_y] {
+    set stripe [lindex [shapes_of M7 m1] [expr {$net eq "outp" ? 0 : 1}]]
+    set x [lindex [centre $stripe] 0]
+    vwire m2 $x $y $rf_y($net)
+    via $x $rf_y($net) 2 3
+    on_line rf_$net $rf_y($net) $x
+}
+set pre_y [gates M7]
+set pre_right [expr {[lindex [shape M7 poly -1] 2] + 1.5}]
+hwire m1 $pre_y [lindex [shape M7 poly 0] 0] $pre_right 0.36
+
+# SINKS
+# M1 M3 | M2 | M4 in one row, the tail sink under the channel so that the tail track lands on its drains
+set sinks_y [expr {$rf_y(inn) - 4.0 - 5.0}]
+set ground_y [expr {$sinks_y - 2.2}]
+set ground_top [expr {$ground_y + 1.0}]
+lassign $extent(kakora_tia_mtail) tail_left - tail_right
+place M2 kakora_tia_mtail [expr {-($tail_left + $tail_right) / 2.0}] $sinks_y
+lassign $extent(kakora_tia_mfollower) follower_left - follower_right
+set x [expr {($tail_right - $tail_left) / 2.0 + 1.0 - $follower_left}]
+place M4 kakora_tia_mfollower $x $sinks_y
+place M3 kakora_tia_mfollower [expr {-$x}] $sinks_y h
+lassign $extent(kakora_tia_mref) ref_left - ref_right
+set x [expr {[lindex [shapes_of M3 m1] 0 0] - 1.3 - $ref_right}]
+place M1 kakora_tia_mref $x $sinks_y
+foreach name {M1 M2 M3 M4} {
+    set drain_y [sink $name $ground_top]
+}
+on_track tail $drain_y
+set y [expr {$sinks_y + 5.8}]
+foreach {name net} {M3 outn M4 outp} {
+    set x [lindex [centre [lindex [shapes_of $name m1] [expr {$net eq "outn" ? "end-1" : 1}]]] 0]
+    vwire m2 $x $drain_y $y
+    via $x $y 2 3
+    via $column($net) $y 2 3
+    hwire m3 $y $x $column($net)
+    on_track $net $y
+    set y [expr {$y + 0.8}]
+}
+
+# The reference diode's drain joins the gate line
+set gate_y [expr {$sinks_y - 0.44}]
+lassign [lindex [shapes_of M1 m1] 1] x1 y1 x2 y2
+vwire m1 [expr {($x1 + $x2) / 2}] $gate_y [expr {$y1 + 0.5}] 0.3
+set sinks_left [lindex [shape M1 poly 0] 0]
+set sinks_right [lindex [shapes_of M4 poly] end 2]
+hwire m1 $gate_y $sinks_left $sinks_right 0.36
+
+# CB
+# The units in two rows right of the core. One metal5 plate under them all is ground; the top
+# plates are joined on TopMetal1 and reach inn through a via stack left of the array.
+lassign $cb cb_w cb_l cb_count
+set columns [expr {$cb_count / 2}]
+set core_right [expr {max($sinks_right, [lindex [shapes_of M6 m1] end 2] + 2.0)}]
+set cb_x [expr {$core_right + 6.0}]
+set cb_y [expr {$ground_top + 3.0}]
+set cb_pitch_x [expr {$cb_w + 1.66}]
+set cb_pitch_y [expr {$cb_l + 1.66}]
+for {set n 0} {$n < $cb_count} {incr n} {
+    place C1_$n kakora_tia_cb [expr {$cb_x + ($n % $columns) * $cb_pitch_x}] [expr {$cb_y + ($n / $columns) * $cb_pitch_y}]
+}
+set cb_right [expr {$cb_x + ($columns - 1) * $cb_pitch_x + $cb_w}]
+set cb_top [expr {$cb_y + $cb_pitch_y + $cb_l}]
+rect m5 [expr {$cb_x - 0.6}] [expr {$ground_y - 0.8}] [expr {$cb_right + 0.6}] [expr {$cb_top + 0.6}]
+for {set n 0} {$n < $columns} {incr n} {
+    set x [expr {$cb_x + $n * $cb_pitch_x}]
+    rect m6 [expr {$x + $cb_w / 2.0 - 1.0}] $cb_y [expr {$x + $cb_w / 2.0 + 1.0}] $cb_top
+}
+set y [expr {$cb_y + $cb_l / 2.0}]
+rect m6 [expr {$cb_x - 5.0}] [expr {$y - 1.0}] $cb_right [expr {$y + 1.0}]
+rect m6 [expr {$cb_x - 5.0}] [expr {$y + $cb_pitch_y - 1.0}] $cb_right [expr {$y + $cb_pitch_y + 1.0}]
+set stack_x [expr {$cb_x - 4.0}]
+rect m6 [expr {$stack_x - 1.5}] [expr {$rf_y(inn) - 1.5}] [expr {$stack_x + 1.5}] [expr {$y + 1.0}]
+via $stack_x $rf_y(inn) 3 6 2.0
+on_line rf_inn $rf_y(inn) $stack_x
+for {set x [expr {$cb_x + 1.0}]} {$x < $cb_right} {set x [expr {$x + 3.0}]} {
+    via $x [expr {$ground_y - 0.3}] 2 5 1.0
+}
+
+on_track vcc [expr {$vcc_y + 0.5}]
+finish
+
+# SUPPLIES AND PORTS
+set left [expr {min([lindex [shapes_of M5 m1] 0 0], $sinks_left) - 3.0}]
+set right [expr {$cb_right + 2.0}]
+rect psd [expr {$left + 0.4}] [expr {$ground_y - 0.35}] [expr {$right - 0.4}] [expr {$ground_y + 0.35}]
+rect psc [expr {$left + 0.5}] [expr {$ground_y - 0.25}] [expr {$right - 0.5}] [expr {$ground_y + 0.25}]
+rect m2 $left [expr {$ground_y - 1.0}] $right $ground_top
+for {set x [expr {$left + 1.0}]} {$x < $right - 1.0} {set x [expr {$x + 2.0}]} {
+    via $x [expr {$ground_y - 0.5}] 1 2
+}
+pin gnd m1 $left [expr {$ground_y - 1.0}] $right $ground_top
+foreach name [list R1_0 R2_$last_load] {
+    lassign [shape $name m1 1] x1 y1 x2 y2
+    rect m1 $x1 $y1 $x2 $vcc_y
+}
+via $column(vcc) [expr {$vcc_y + 0.5}] 1 2
+pin vcc m1 $left $vcc_y $right [expr {$vcc_y + 2.0}]
+pin ib m1 $left [expr {$gate_y - 0.18}] [expr {$left + 0.8}] [expr {$gate_y + 0.18}]
+hwire m1 $gate_y $left $sinks_left 0.36
+pin pre m1 [expr {$pre_right - 0.6}] [expr {$pre_y - 0.18}] $pre_right [expr {$pre_y + 0.18}]
+
+# Signal ports sit on the lines at the channel, to be reached from above.
+foreach net {inp inn} {
+    set x [expr {$column($net) * 2.0}]
+    pin $net m3 [expr {$x - 0.4}] [expr {$rf_y($net) - 0.2}] [expr {$x + 0.4}] [expr {$rf_y($net) + 0.2}]
+}
+foreach net {outn outp pdb} {
+    set x [expr {$net eq "pdb" ? 0.0 : $column($net) * 2.0}]
+    pin $net m3 [expr {$x - 0.4}] [expr {$line_y($net) - 0.2}] [expr {$x + 0.4}] [expr {$line_y($net) + 0.2}]
+}
+
+gds write build/layout/kakora_tia.gds
+quit -noprompt
