@@ -37,16 +37,16 @@ load kakora_tia
 
 # CHANNEL
 # The npn13G2 stand in two columns about x = 0. Metal2 tracks run up the channel between them.
-set pitch 0.9
-foreach net {outn inp c1 tail c2 inn outp} n {-3 -2 -1 0 1 2 3} {
-    set column($net) [expr {$n * $pitch}]
+# inp has quiet neighbours at a wider spacing, because each fF on it costs bandwidth.
+foreach net {outn c1 tail inp inn c2 outp} x {-3.0 -2.1 -1.2 0 1.2 2.1 3.0} {
+    set column($net) $x
 }
-set column(vcc) $column(tail)
+set column(vcc) $column(inp)
 set row 7.11
 
 # INPUT QUAD, Q1a Q2a over Q2b Q1b
 set offset [expr {($nx_in - 1) * 0.925}]
-set x [expr {5.0 + $offset}]
+set x [expr {5.3 + $offset}]
 foreach {name column_x y} [list Q1a -$x 1 Q2a $x 1 Q2b -$x -1 Q1b $x -1] {
     place $name kakora_tia_qin [expr {$column_x - $offset}] [expr {$y * $row / 2}]
 }
@@ -56,7 +56,8 @@ foreach {name base collector} {Q1a inp c1  Q2a inn c2  Q2b inn c2  Q1b inp c1} {
     npn_to_track $name emitter tail
 }
 
-# FOLLOWERS
+# FOLLOWERS AND PULL-UPS
+# The pull-ups M5 and M6 stand outside the followers, each in its own well with a tie over it.
 set offset [expr {($nx_out - 1) * 0.925}]
 set pair_x [expr {6.0 + $offset}]
 set pair_y [expr {1.5 * $row}]
@@ -67,16 +68,48 @@ foreach {name base emitter} {Q3 c1 outn  Q4 c2 outp} {
     npn_to_track $name collector vcc
     npn_to_track $name emitter $emitter
 }
-
-# LOADS AND PULL-UPS
-# R1 R2 side by side over the followers, with room between them for the vcc track, and the
-# pull-ups M5 and M6 at the ends of the row. Lines under the row gather their lower ends.
 set y [expr {$pair_y + 4.5}]
 foreach net {c1 c2 outn outp pdb} {
     set line_y($net) $y
     set y [expr {$y + 0.8}]
 }
 set resistors_y [expr {$y + 0.8}]
+lassign $extent(kakora_tia_mpullup) pullup_left pullup_bottom pullup_right pullup_top
+set x [expr {[lindex $extent(kakora_tia_qout) 0] - $offset - $pair_x - 2.5 - $pullup_right}]
+set pullup_y [expr {$pair_y - 2.5}]
+place M5 kakora_tia_mpullup $x $pullup_y
+place M6 kakora_tia_mpullup [expr {-$x}] $pullup_y h
+set pullups {}
+foreach {name net} {M5 outn M6 outp} {
+    lassign [bars $name 0.25 0.75] source_y drain_y
+    set stripes [shapes_of $name m1]
+    set gates [shapes_of $name poly]
+    set tap_y [expr {[lindex $gates 0 3] + 1.2}]
+    foreach stripe [list [lindex $stripes 0] [lindex $stripes end]] {
+        lappend pullups [lindex [centre $stripe] 0] $source_y
+        via [lindex [centre $stripe] 0] $tap_y 1 2
+    }
+    set drain [lindex [centre [lindex $stripes 1]] 0]
+    vwire m2 $drain $drain_y $line_y($net)
+    via $drain $line_y($net) 2 3
+    on_line $net $line_y($net) $drain
+    set gate_y [gates $name]
+    set gate_x [expr {$name eq "M5" ? [lindex $gates 0 0] - 1.5 : [lindex $gates end 2] + 1.5}]
+    hwire m1 $gate_y $gate_x [lindex [centre [lindex $gates 0]] 0] 0.36
+    vwire m1 $gate_x $gate_y $line_y(pdb)
+    via $gate_x $line_y(pdb) 1 3
+    on_line pdb $line_y(pdb) $gate_x
+
+    # Well tie just over the device, on the source straps
+    set x1 [expr {[lindex $gates 0 0] - 0.9}]
+    set x2 [expr {[lindex $gates end 2] + 0.9}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$pullup_y - 0.62}] [expr {$x2 + 0.4}] [expr {$tap_y + 0.75}]
+    rect nsd $x1 [expr {$tap_y - 0.35}] $x2 [expr {$tap_y + 0.35}]
+    rect nsc [expr {$x1 + 0.1}] [expr {$tap_y - 0.25}] [expr {$x2 - 0.1}] [expr {$tap_y + 0.25}]
+}
+
+# LOADS
+# R1 R2 side by side over the followers, with room between them for the vcc track
 set gap 1.0
 lassign $load load_w - load_count
 set width [expr {$load_count * ($load_w + $gap) - $gap}]
@@ -91,62 +124,34 @@ foreach net {c1 c2 outn outp} {
     on_track $net $line_y($net)
     on_line $net $line_y($net) $column($net)
 }
-lassign $extent(kakora_tia_mpullup) pullup_left pullup_bottom pullup_right pullup_top
-set x [expr {-1.0 - $width - 2.0 - $pullup_right}]
-place M5 kakora_tia_mpullup $x $resistors_y
-place M6 kakora_tia_mpullup [expr {-$x}] $resistors_y h
 set top [lindex [shape R1_0 m1 1] 3]
 set vcc_y [expr {$top + 2.5}]
-foreach {name net} {M5 outn M6 outp} {
-    lassign [bars $name 0.75 0.25] source_y drain_y
-    set stripes [shapes_of $name m1]
-    set gates [shapes_of $name poly]
-    set tap_y [expr {[lindex $gates 0 3] + 1.2}]
-    foreach stripe [list [lindex $stripes 0] [lindex $stripes end]] {
-        vwire m2 [lindex [centre $stripe] 0] $source_y [expr {$vcc_y + 0.5}]
-        via [lindex [centre $stripe] 0] $tap_y 1 2
-        via [lindex [centre $stripe] 0] [expr {$vcc_y + 0.5}] 1 2
-    }
-    set drain [lindex [centre [lindex $stripes 1]] 0]
-    vwire m2 $drain $drain_y $line_y($net)
-    via $drain $line_y($net) 2 3
-    on_line $net $line_y($net) $drain
-    set gate_y [gates $name]
-    set gate_x [expr {$name eq "M5" ? [lindex $gates 0 0] - 0.8 : [lindex $gates end 2] + 0.8}]
-    hwire m1 $gate_y $gate_x [lindex [centre [lindex $gates 0]] 0] 0.36
-    vwire m1 $gate_x $gate_y $line_y(pdb)
-    via $gate_x $line_y(pdb) 1 3
-    on_line pdb $line_y(pdb) $gate_x
-
-    # Well tie just over the device, joined to the source straps
-    set x1 [expr {[lindex $gates 0 0] - 0.9}]
-    set x2 [expr {[lindex $gates end 2] + 0.9}]
-    rect nwell [expr {$x1 - 0.4}] [expr {$resistors_y - 0.62}] [expr {$x2 + 0.4}] [expr {$tap_y + 0.75}]
-    rect nsd $x1 [expr {$tap_y - 0.35}] $x2 [expr {$tap_y + 0.35}]
-    rect nsc [expr {$x1 + 0.1}] [expr {$tap_y - 0.25}] [expr {$x2 - 0.1}] [expr {$tap_y + 0.25}]
+foreach {x source_y} $pullups {
+    vwire m2 $x $source_y [expr {$vcc_y + 0.5}]
+    via $x [expr {$vcc_y + 0.5}] 1 2
 }
 
 # FEEDBACK
-# R3a R4a R4b R3b under the quad, the R4 halves at the channel and the R3 halves outside the
-# outn and outp tracks. Lines above gather their upper ends and lines below their lower ends.
+# R3a R4a R4b R3b under the quad, placed between the tracks that pass them. Lines above gather
+# their upper ends (inp, inn) and lines below their lower ends (outp, outn).
 set quad_bottom [expr {-$row / 2 - 3.33}]
 set y [expr {$quad_bottom - 0.7}]
-foreach net {outn outp} {
+foreach net {inp inn} {
     set rf_y($net) $y
     set y [expr {$y - 0.8}]
 }
 lassign $feedback feedback_w feedback_l
 lassign $extent(kakora_tia_rfeedback) - - - rf_top
 set feedback_y [expr {$y - 0.2 - $rf_top}]
-foreach {name centre} {R3a -3.6 R4a -0.9 R4b 0.9 R3b 3.6} {
+foreach {name centre} {R3a -3.9 R4a -2.1 R4b 2.1 R3b 3.9} {
     place $name kakora_tia_rfeedback [expr {$centre - $feedback_w / 2.0}] $feedback_y
 }
 set y [expr {$feedback_y - 1.3}]
-foreach net {inp inn} {
+foreach net {outp outn} {
     set rf_y($net) $y
     set y [expr {$y - 0.8}]
 }
-foreach {name top bottom} {R3a outn inp  R4a outp inn  R4b outp inn  R3b outn inp} {
+foreach {name top bottom} {R3a inp outn  R4a inn outp  R4b inn outp  R3b inp outn} {
     to_line $name 1 rf_$top $rf_y($top)
     to_line $name 0 rf_$bottom $rf_y($bottom)
 }
@@ -160,8 +165,8 @@ foreach net {outn outp inp inn} {
 # M7 beside the feedback resistors: inn on its drains, outp on its sources
 lassign $extent(kakora_tia_mprecharge) switch_left - switch_right
 set x [expr {6.0 - $switch_left}]
-place M7 kakora_tia_mprecharge $x [expr {$rf_y(inn) + 1.4}]
-lassign [bars M7 0.75 0.25] outp_y inn_y
+place M7 kakora_tia_mprecharge $x [expr {$rf_y(outp) + 1.4}]
+lassign [bars M7 0.25 0.75] outp_y inn_y
 foreach {net y} [list outp $outp_y inn $inn_y] {
     set stripe [lindex [shapes_of M7 m1] [expr {$net eq "outp" ? 0 : 1}]]
     set x [lindex [centre $stripe] 0]
@@ -175,7 +180,7 @@ hwire m1 $pre_y [lindex [shape M7 poly 0] 0] $pre_right 0.36
 
 # SINKS
 # M1 M3 | M2 | M4 in one row, the tail sink under the channel so that the tail track lands on its drains
-set sinks_y [expr {$rf_y(inn) - 4.0 - 5.0}]
+set sinks_y [expr {$rf_y(outn) - 4.0 - 5.0}]
 set ground_y [expr {$sinks_y - 2.2}]
 set ground_top [expr {$ground_y + 1.0}]
 lassign $extent(kakora_tia_mtail) tail_left - tail_right
@@ -234,7 +239,7 @@ set y [expr {$cb_y + $cb_l / 2.0}]
 rect m6 [expr {$cb_x - 5.0}] [expr {$y - 1.0}] $cb_right [expr {$y + 1.0}]
 rect m6 [expr {$cb_x - 5.0}] [expr {$y + $cb_pitch_y - 1.0}] $cb_right [expr {$y + $cb_pitch_y + 1.0}]
 set stack_x [expr {$cb_x - 4.0}]
-rect m6 [expr {$stack_x - 1.5}] [expr {$rf_y(inn) - 1.5}] [expr {$stack_x + 1.5}] [expr {$y + 1.0}]
+rect m6 [expr {$stack_x - 1.5}] [expr {min($rf_y(inn), $y) - 1.5}] [expr {$stack_x + 1.5}] [expr {max($rf_y(inn), $y) + 1.5}]
 via $stack_x $rf_y(inn) 3 6 2.0
 on_line rf_inn $rf_y(inn) $stack_x
 for {set x [expr {$cb_x + 1.0}]} {$x < $cb_right} {set x [expr {$x + 3.0}]} {
