@@ -6,7 +6,7 @@ S {}
 E {}
 T {TRANSCONDUCTANCE STAGE} -520 -450 0 0 0.35 0.35 {}
 T {TRANSIMPEDANCE STAGE} 560 -450 0 0 0.35 0.35 {}
-T {BIAS} -680 380 0 0 0.35 0.35 {}
+T {BIAS} -700 490 0 0 0.35 0.35 {}
 C {devices/ipin.sym} -700 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -700 260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} 1060 -240 0 0 {name=p3 lab=outp}
@@ -48,17 +48,13 @@ the PA base level} 340 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 760 -360 0 0 {name=R5 w=4e-6 l=113.32e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R4} 660 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 360 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -600 360 0 1 {name=l7 lab=gnd}
 T {diode, 100 uA at
 about 0.3 V overdrive} -680 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 360 0 0 {name=M2 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 360 0 1 {name=l8 lab=gnd}
 T {split tail 1 mA} -360 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 360 0 1 {name=M3 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 0 360 0 0 {name=l9 lab=gnd}
 T {split tail 1 mA} -140 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 360 0 0 {name=M4 l=0.5u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 360 0 1 {name=l10 lab=gnd}
 T {tail 4 mA, 1 mA per emitter} 640 420 0 0 0.2 0.2 {}
 N -700 0 -480 0 {lab=inp}
 N -360 0 -400 0 {lab=inp}
@@ -132,3 +128,7 @@ N -600 390 -600 560 {lab=gnd}
 N -380 390 -380 560 {lab=gnd}
 N 0 390 0 560 {lab=gnd}
 N 620 390 620 560 {lab=gnd}
+N -600 360 -600 390 {lab=gnd}
+N -380 360 -380 390 {lab=gnd}
+N 0 360 0 390 {lab=gnd}
+N 620 360 620 390 {lab=gnd}

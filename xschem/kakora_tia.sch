@@ -52,28 +52,22 @@ T {matches R3a, R3b} 400 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=C1 model=cap_cmim w=29e-6 l=29e-6 m=4 spiceprefix=X}
 T {CB 5 pF, AC ground of inn} 300 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -720 380 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -700 380 0 1 {name=l7 lab=gnd}
 T {diode, 100 uA at
 about 0.3 V overdrive} -800 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 380 0 0 {name=M2 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 0 380 0 1 {name=l8 lab=gnd}
 T {tail 1 mA, 0.5 V
 across it at ss_cold} 20 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 380 0 0 {name=M3 l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -580 380 0 1 {name=l9 lab=gnd}
 T {follower 2 mA,
 drives RF and the CH} -540 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 380 0 0 {name=M4 l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 380 0 1 {name=l10 lab=gnd}
 T {follower 2 mA,
 drives RF and the CH} 600 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 -300 0 0 {name=M5 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -680 -300 0 1 {name=l11 lab=vcc}
 C {devices/lab_pin.sym} -720 -300 0 0 {name=l12 lab=pdb}
 T {returns the photocurrent
 to vcc in power-down} -800 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 1 {name=M6 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l13 lab=vcc}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l14 lab=pdb}
 T {holds CB at vcc
 in power-down} 700 -260 0 0 0.2 0.2 {}
@@ -165,3 +159,9 @@ N -700 410 -700 620 {lab=gnd}
 N -580 410 -580 620 {lab=gnd}
 N 0 410 0 620 {lab=gnd}
 N 580 410 580 620 {lab=gnd}
+N -700 380 -700 410 {lab=gnd}
+N 0 380 0 410 {lab=gnd}
+N -580 380 -580 410 {lab=gnd}
+N 580 380 580 410 {lab=gnd}
+N -680 -300 -680 -330 {lab=vcc}
+N 680 -300 680 -330 {lab=vcc}
