@@ -48,7 +48,7 @@ build/rtl/kakora_seq.vvp: rtl/kakora_seq.sv
 # Magic draws each cell on the kit's PCells. A script that stops early leaves no GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := kakora_ch kakora_tia
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

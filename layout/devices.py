@@ -13,6 +13,7 @@ def parameters(words):
     return found
 
 
+# devices (the list to draw), gds and shapes (the files to write) come from klayout's -rd options
 def main():
     library = pya.Library.library_by_name("SG13_dev")
     if library is None:
@@ -27,7 +28,10 @@ def main():
         if not words:
             continue
         name, pcell, given = words[0], words[1], parameters(words[2:])
-        declared = {each.name for each in library.layout().pcell_declaration(pcell).get_parameters()}
+        declaration = library.layout().pcell_declaration(pcell)
+        if declaration is None:
+            sys.exit(f"devices.py: SG13_dev has no PCell {pcell}")
+        declared = {each.name for each in declaration.get_parameters()}
         if set(given) - declared:
             sys.exit(f"devices.py: {pcell} has no parameter {sorted(set(given) - declared)}")
         variant = layout.create_cell(pcell, "SG13_dev", given)
