@@ -74,7 +74,7 @@ foreach net {c1 c2 outn outp pdb} {
     set y [expr {$y + 0.8}]
 }
 set resistors_y [expr {$y + 0.8}]
-lassign $extent(kakora_tia_mpullup) pullup_left pullup_bottom pullup_right pullup_top
+lassign $extent(kakora_tia_mpullup) - - pullup_right
 set x [expr {[lindex $extent(kakora_tia_qout) 0] - $offset - $pair_x - 2.5 - $pullup_right}]
 set pullup_y [expr {$pair_y - 2.5}]
 place M5 kakora_tia_mpullup $x $pullup_y
@@ -219,7 +219,7 @@ hwire m1 $gate_y $sinks_left $sinks_right 0.36
 # The units in two rows right of the core. One metal5 plate under them all is ground; the top
 # plates are joined on TopMetal1 and reach inn through a via stack left of the array.
 lassign $cb cb_w cb_l cb_count
-set columns [expr {$cb_count / 2}]
+set columns [expr {($cb_count + 1) / 2}]
 set core_right [expr {max($sinks_right, [lindex [shapes_of M6 m1] end 2] + 2.0)}]
 set cb_x [expr {$core_right + 6.0}]
 set cb_y [expr {$ground_top + 3.0}]
