@@ -42,7 +42,7 @@ def main():
     # Caption under the cell, drawn into the view's copy only
     box = cell.dbbox()
     words = f"{arguments.cell}, {box.width():.1f} x {box.height():.1f} um, drawn by {arguments.script}; picture by layout/picture.py"
-    size = box.width() / len(words) * 1.4
+    size = box.width() / len(words) * 1.25
     cell.shapes(layout.layer(*CAPTION)).insert(db.DText(words, db.DTrans(box.left, box.bottom - 1.6 * size), size, -1))
 
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
