@@ -13,9 +13,9 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl stimulus eye test clean
+.PHONY: all venv netlist rtl stimulus layout pictures eye test clean
 
-all: venv netlist rtl stimulus
+all: venv netlist rtl stimulus layout
 
 venv: $(VENV)/installed
 
@@ -64,6 +64,23 @@ rtl: build/rtl/kakora_seq.vvp
 build/rtl/kakora_seq.vvp: rtl/kakora_seq.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s kakora_seq -o $@ $<
+
+# Magic draws each cell on the kit's PCells. A script that stops early leaves no GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := kakora_ch kakora_tia
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/kakora.tcl layout/devices.py
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $* $@ --script layout/$*.tcl
 
 # The whole lane at the typical corner, with the eye diagram
 eye: all
