@@ -67,7 +67,7 @@ cloadn outn 0 100f
 .control
 set wr_vecnames
 set wr_singlescale
-ac dec 40 1 10g
+ac dec 40 1 100meg
 let tn = -i(vbn)
 let tf = -i(vbf)
 let tndb = db(tn)

@@ -34,9 +34,7 @@ rload outp outn 100
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* rshunt puts 1 Tohm from every node to ground. Without it the bias core's operating point fails
-* at the ss process and 27 C, in the plain ac deck too; its picoamperes move no figure here.
-.options method=gear reltol=1e-4 noinit rshunt=1e12
+.options method=gear reltol=1e-4 noinit
 .save v(outp) v(outn) v(vcc) v(vddd) @iphoto[current]
 
 * A 1 ps step reads the overshoot about 0.15 points higher than a 0.1 ps step does, which errs toward the gentler code

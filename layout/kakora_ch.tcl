@@ -4,7 +4,7 @@ source layout/kakora.tcl
 set nx_in 1                 ;# each half of Q1 and Q2
 set nx_out 2                ;# Q3, Q4
 set degeneration {6 7.335}  ;# R1 w l
-set feedback {2 90.63 4}    ;# R2, R3 w l, in an even number of segments
+set feedback {2 58.7 4}     ;# R2, R3 w l, in an even number of segments
 set load {4 113.32 7}       ;# R4, R5 w l, in an odd number of segments
 set reference {5 0.5 1}     ;# M1 w l ng
 set split {50 0.5 10}       ;# M2, M3

@@ -3,12 +3,12 @@ source layout/kakora.tcl
 # SIZES
 set nx_in 1                 ;# each half of Q1 and Q2
 set nx_out 2                ;# Q3, Q4
-set load {3 106.25 5}       ;# R1, R2 w l, in an odd number of segments
-set feedback {1 6.68}       ;# R3a, R3b, R4a, R4b w l
-set cb {29 29 4}            ;# C1 unit w l and count, in two rows
+set load {1 56 7}           ;# R1, R2 w l, in an odd number of segments
+set feedback {1 8}          ;# R3a, R3b, R4a, R4b w l
+set cb {25.6 25.6 6}        ;# C1 unit w l and count, in two rows
 set reference {5 0.5 1}     ;# M1 w l ng
-set tail {50 0.5 10}        ;# M2
-set follower {100 0.5 20}   ;# M3, M4
+set tail {75 0.5 15}        ;# M2
+set follower {50 0.5 10}    ;# M3, M4
 set pullup {10 0.4 2}       ;# M5, M6
 set precharge {20 0.45 4}   ;# M7
 

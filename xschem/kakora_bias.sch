@@ -27,10 +27,10 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=vb}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=e2}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=gnd}
 T {8 emitters, ln 8 delta-VBE} 280 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=R1 w=5e-6 l=10.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 640 0 0 0 {name=R1 w=1e-6 l=75e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l9 lab=e2}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l10 lab=gnd}
-T {about 540 ohm, rppd for its small temperature coefficient} 600 45 0 0 0.2 0.2 {}
+T {about 540 ohm on rsil, the loads' own type, so gm R holds over temperature and corner} 600 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MPA l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l11 lab=pg}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l12 lab=pg}
@@ -93,6 +93,12 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l46 lab=preb}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l47 lab=vcc}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l48 lab=vcc}
 T {shared boost switch, 1.2 mA at 40 mV} -40 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 800 0 0 {name=MBOFF l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 830 0 1 {name=l300 lab=bst}
+C {devices/lab_pin.sym} 2500 800 0 0 {name=l301 lab=pre}
+C {devices/lab_pin.sym} 2540 770 0 1 {name=l302 lab=pg}
+C {devices/lab_pin.sym} 2540 800 0 1 {name=l303 lab=vcc}
+T {ties the boost line to pg while pre is low, so no node floats at DC} 2480 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 800 0 0 {name=MB1 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 830 0 1 {name=l49 lab=ib_tia}
 C {devices/lab_pin.sym} 300 800 0 0 {name=l50 lab=pg}

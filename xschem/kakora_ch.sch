@@ -37,10 +37,11 @@ per emitter} 500 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 0 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l6 lab=gnd}
 T {matches Q3} 680 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 360 -120 0 0 {name=R2 w=2e-6 l=90.63e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
-T {shunt feedback,
-sets the transimpedance} 310 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 880 -120 0 0 {name=R3 w=2e-6 l=90.63e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rsil.sym} 360 -120 0 0 {name=R2 w=2e-6 l=58.7e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {shunt feedback, 210 ohm: sets the
+transimpedance, and its 0.2 V drop keeps
+Q1 reverse biased at ff_hot} 310 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 -120 0 0 {name=R3 w=2e-6 l=58.7e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R2} 840 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 480 -360 0 0 {name=R4 w=4e-6 l=113.32e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {3 mA, 0.6 V drop sets

@@ -40,37 +40,67 @@ C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=vcc}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l14 lab=outp}
 T {matches R2} 1320 40 0 0 0.2 0.2 {}
 T {PEAKING BANK} -40 300 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=C1 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 390 0 0 {name=l15 lab=ea}
-C {devices/lab_pin.sym} 0 450 0 0 {name=l16 lab=x0}
-T {weight 1} 40 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 420 0 0 {name=M1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 390 0 1 {name=l17 lab=x0}
-C {devices/lab_pin.sym} 300 420 0 0 {name=l18 lab=t0}
-C {devices/lab_pin.sym} 340 450 0 1 {name=l19 lab=eb}
-C {devices/lab_pin.sym} 340 420 0 1 {name=l20 lab=gnd}
-T {switch of weight 1} 360 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 420 0 0 {name=C2 model=cap_cmim w=3.2e-6 l=3.2e-6 m=2 spiceprefix=X}
-C {devices/lab_pin.sym} 640 390 0 0 {name=l21 lab=ea}
-C {devices/lab_pin.sym} 640 450 0 0 {name=l22 lab=x1}
-T {weight 2} 680 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 420 0 0 {name=M2 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 390 0 1 {name=l23 lab=x1}
-C {devices/lab_pin.sym} 940 420 0 0 {name=l24 lab=t1}
-C {devices/lab_pin.sym} 980 450 0 1 {name=l25 lab=eb}
-C {devices/lab_pin.sym} 980 420 0 1 {name=l26 lab=gnd}
-T {switch of weight 2} 1000 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 420 0 0 {name=C3 model=cap_cmim w=3.2e-6 l=3.2e-6 m=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 390 0 0 {name=l27 lab=ea}
-C {devices/lab_pin.sym} 1280 450 0 0 {name=l28 lab=x2}
-T {weight 4} 1320 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 420 0 0 {name=M3 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 390 0 1 {name=l29 lab=x2}
-C {devices/lab_pin.sym} 1580 420 0 0 {name=l30 lab=t2}
-C {devices/lab_pin.sym} 1620 450 0 1 {name=l31 lab=eb}
-C {devices/lab_pin.sym} 1620 420 0 1 {name=l32 lab=gnd}
-T {switch of weight 4} 1640 460 0 0 0.2 0.2 {}
-T {BIAS} -40 720 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=C1A model=cap_cmim w=3.2e-6 l=3.2e-6 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 0 390 0 0 {name=l101 lab=ea}
+C {devices/lab_pin.sym} 0 450 0 0 {name=l102 lab=x0a}
+C {sg13g2_pr/cap_cmim.sym} 560 420 0 0 {name=C1B model=cap_cmim w=3.2e-6 l=3.2e-6 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 560 390 0 0 {name=l103 lab=eb}
+C {devices/lab_pin.sym} 560 450 0 0 {name=l104 lab=x0b}
+T {weight 1, half on each emitter, in series} 40 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 560 0 0 {name=M1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 530 0 1 {name=l105 lab=x0a}
+C {devices/lab_pin.sym} 260 560 0 0 {name=l106 lab=t0}
+C {devices/lab_pin.sym} 300 590 0 1 {name=l107 lab=x0b}
+C {devices/lab_pin.sym} 300 560 0 1 {name=l108 lab=gnd}
+T {switch of weight 1, between the halves} 320 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 80 660 0 0 {name=RB0A w=0.5e-6 l=18e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 80 630 0 0 {name=l109 lab=x0a}
+C {devices/lab_pin.sym} 80 690 0 0 {name=l110 lab=gnd}
+C {sg13g2_pr/rhigh.sym} 640 660 0 0 {name=RB0B w=0.5e-6 l=18e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 640 630 0 0 {name=l111 lab=x0b}
+C {devices/lab_pin.sym} 640 690 0 0 {name=l112 lab=gnd}
+T {50 kohm DC path for the switch nodes} 120 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 420 0 0 {name=C2A model=cap_cmim w=3.2e-6 l=3.2e-6 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 390 0 0 {name=l113 lab=ea}
+C {devices/lab_pin.sym} 1120 450 0 0 {name=l114 lab=x1a}
+C {sg13g2_pr/cap_cmim.sym} 1680 420 0 0 {name=C2B model=cap_cmim w=3.2e-6 l=3.2e-6 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 390 0 0 {name=l115 lab=eb}
+C {devices/lab_pin.sym} 1680 450 0 0 {name=l116 lab=x1b}
+T {weight 2, half on each emitter, in series} 1160 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 560 0 0 {name=M2 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 530 0 1 {name=l117 lab=x1a}
+C {devices/lab_pin.sym} 1380 560 0 0 {name=l118 lab=t1}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l119 lab=x1b}
+C {devices/lab_pin.sym} 1420 560 0 1 {name=l120 lab=gnd}
+T {switch of weight 2, between the halves} 1440 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 660 0 0 {name=RB1A w=0.5e-6 l=18e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l121 lab=x1a}
+C {devices/lab_pin.sym} 1200 690 0 0 {name=l122 lab=gnd}
+C {sg13g2_pr/rhigh.sym} 1760 660 0 0 {name=RB1B w=0.5e-6 l=18e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1760 630 0 0 {name=l123 lab=x1b}
+C {devices/lab_pin.sym} 1760 690 0 0 {name=l124 lab=gnd}
+T {50 kohm DC path for the switch nodes} 1240 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 420 0 0 {name=C3A model=cap_cmim w=3.2e-6 l=3.2e-6 m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 390 0 0 {name=l125 lab=ea}
+C {devices/lab_pin.sym} 2240 450 0 0 {name=l126 lab=x2a}
+C {sg13g2_pr/cap_cmim.sym} 2800 420 0 0 {name=C3B model=cap_cmim w=3.2e-6 l=3.2e-6 m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 390 0 0 {name=l127 lab=eb}
+C {devices/lab_pin.sym} 2800 450 0 0 {name=l128 lab=x2b}
+T {weight 4, half on each emitter, in series} 2280 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 560 0 0 {name=M3 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 530 0 1 {name=l129 lab=x2a}
+C {devices/lab_pin.sym} 2500 560 0 0 {name=l130 lab=t2}
+C {devices/lab_pin.sym} 2540 590 0 1 {name=l131 lab=x2b}
+C {devices/lab_pin.sym} 2540 560 0 1 {name=l132 lab=gnd}
+T {switch of weight 4, between the halves} 2560 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2320 660 0 0 {name=RB2A w=0.5e-6 l=18e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2320 630 0 0 {name=l133 lab=x2a}
+C {devices/lab_pin.sym} 2320 690 0 0 {name=l134 lab=gnd}
+C {sg13g2_pr/rhigh.sym} 2880 660 0 0 {name=RB2B w=0.5e-6 l=18e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2880 630 0 0 {name=l135 lab=x2b}
+C {devices/lab_pin.sym} 2880 690 0 0 {name=l136 lab=gnd}
+T {50 kohm DC path for the switch nodes} 2360 700 0 0 0.2 0.2 {}
+T {BIAS} -40 760 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=M4 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l33 lab=ib}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l34 lab=ib}

@@ -22,7 +22,7 @@ N -820 620 780 620 {lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -220 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -200 0 0 1 {name=l1 lab=gnd}
 T {Q1a, Q1b: halves of Q1 for the common-centroid
-quad, Nx=1 each at 0.25 mA per emitter} -330 -110 0 0 0.2 0.2 {}
+quad, Nx=1 each at 0.375 mA per emitter} -330 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -100 0 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -80 0 0 1 {name=l2 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 220 0 0 1 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
@@ -30,38 +30,39 @@ C {devices/lab_pin.sym} 200 0 0 0 {name=l3 lab=gnd}
 T {Q2a, Q2b: match Q1a, Q1b} 60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 1 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l4 lab=gnd}
-C {sg13g2_pr/rsil.sym} -140 -300 0 0 {name=R1 w=3e-6 l=106.25e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
-T {full drop 0.24 V at tt,
-0.19 V at ss_cold} -300 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 140 -300 0 0 {name=R2 w=3e-6 l=106.25e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rsil.sym} -140 -300 0 0 {name=R1 w=1e-6 l=56e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {400 ohm: open-loop gain 3, full drop
+0.6 V at tt; 1 um wide for 4 fF} -300 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 140 -300 0 0 {name=R2 w=1e-6 l=56e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R1} 160 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -560 -150 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} -580 -150 0 0 {name=l5 lab=gnd}
-T {Nx=2 at 1 mA per emitter} -540 -220 0 0 0.2 0.2 {}
+T {Nx=2 at 0.5 mA per emitter} -540 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 560 -150 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 580 -150 0 1 {name=l6 lab=gnd}
 T {matches Q3} 460 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -540 220 0 0 {name=R3a w=1e-6 l=6.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
-C {sg13g2_pr/rppd.sym} -400 220 0 0 {name=R3b w=1e-6 l=6.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
-T {RF 900 ohm in two parallel halves,
-interleaved with R4a, R4b; sets the
-input pole near 16 GHz} -560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 540 220 0 1 {name=R4a w=1e-6 l=6.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
-C {sg13g2_pr/rppd.sym} 400 220 0 1 {name=R4b w=1e-6 l=6.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rppd.sym} -540 220 0 0 {name=R3a w=1e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rppd.sym} -400 220 0 0 {name=R3b w=1e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
+T {RF 1.06 kohm in two parallel halves,
+interleaved with R4a, R4b; input pole
+near 18 GHz at ss_cold with A = 3} -560 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 540 220 0 1 {name=R4a w=1e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rppd.sym} 400 220 0 1 {name=R4b w=1e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R3a, R3b} 400 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=C1 model=cap_cmim w=29e-6 l=29e-6 m=4 spiceprefix=X}
-T {CB 5 pF, AC ground of inn} 300 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=C1 model=cap_cmim w=25.6e-6 l=25.6e-6 m=6 spiceprefix=X}
+T {CB 5.9 pF: shelf pole 37 to 58 MHz,
+three times the fast crossover} 300 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -720 380 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {diode, 100 uA at
 about 0.3 V overdrive} -800 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 380 0 0 {name=M2 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tail 1 mA, 0.5 V
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 380 0 0 {name=M2 l=0.5u w=75u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail 1.5 mA, 0.39 V
 across it at ss_cold} 20 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 380 0 0 {name=M3 l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower 2 mA,
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 380 0 0 {name=M3 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower 1 mA,
 drives RF and the CH} -540 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 380 0 0 {name=M4 l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower 2 mA,
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 380 0 0 {name=M4 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower 1 mA,
 drives RF and the CH} 600 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 -300 0 0 {name=M5 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -720 -300 0 0 {name=l12 lab=pdb}
