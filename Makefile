@@ -13,7 +13,7 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl stimulus layout pictures eye test clean
+.PHONY: all venv netlist rtl stimulus layout pictures eye test crossed clean
 
 all: venv netlist rtl stimulus layout
 
@@ -93,6 +93,17 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Crossed corners, outside CI: each block's shortest bench once at the crossings of supply,
+# temperature, transistors and passives that the locked corners leave out
+CROSSED_CORNERS := ss_high_cold ff_low_hot slow_dev_fast_rc_hot fast_dev_slow_rc_cold
+CROSSED_BENCHES := op ac stab start droop pd
+
+crossed: all
+	@mkdir -p build/crossed; : > build/crossed/results.txt
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/crossed/results.txt; \
+	done; done
 
 clean:
 	rm -rf build

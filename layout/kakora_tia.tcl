@@ -69,7 +69,7 @@ foreach {name base emitter} {Q3 c1 outn  Q4 c2 outp} {
     npn_to_track $name emitter $emitter
 }
 set y [expr {$pair_y + 4.5}]
-foreach net {c1 c2 outn outp pdb} {
+foreach net {c1 c2 outn outp inn pdb} {
     set line_y($net) $y
     set y [expr {$y + 0.8}]
 }
@@ -80,7 +80,7 @@ set pullup_y [expr {$pair_y - 2.5}]
 place M5 kakora_tia_mpullup $x $pullup_y
 place M6 kakora_tia_mpullup [expr {-$x}] $pullup_y h
 set pullups {}
-foreach {name net} {M5 outn M6 outp} {
+foreach {name net} {M5 outn M6 inn} {
     lassign [bars $name 0.25 0.75] source_y drain_y
     set stripes [shapes_of $name m1]
     set gates [shapes_of $name poly]
@@ -119,7 +119,7 @@ set last_load [expr {$load_count - 1}]
 foreach {name net} [list R1_$last_load c1 R2_0 c2] {
     to_line $name 0 $net $line_y($net) $column($net)
 }
-foreach net {c1 c2 outn outp} {
+foreach net {c1 c2 outn outp inn} {
     via $column($net) $line_y($net) 2 3
     on_track $net $line_y($net)
     on_line $net $line_y($net) $column($net)
@@ -246,6 +246,8 @@ for {set x [expr {$cb_x + 1.0}]} {$x < $cb_right} {set x [expr {$x + 3.0}]} {
     via $x [expr {$ground_y - 0.3}] 2 5 1.0
 }
 
+# The outp line reaches out to its port, since no pull-up lands on it
+on_line outp $line_y(outp) [expr {$column(outp) * 2.0}]
 on_track vcc [expr {$vcc_y + 0.5}]
 finish
 

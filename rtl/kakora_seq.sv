@@ -3,7 +3,7 @@
 
 module kakora_seq #(
   parameter int BIAS_CYCLES = 5,
-  parameter int FAST_CYCLES = 12,
+  parameter int FAST_CYCLES = 16,
   parameter int HOLD_CYCLES = 3
 ) (
   input  logic clk,

@@ -32,7 +32,7 @@ C {sg13g2_pr/npn13G2.sym} 100 0 0 1 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l4 lab=gnd}
 C {sg13g2_pr/rsil.sym} -140 -300 0 0 {name=R1 w=1e-6 l=56e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {400 ohm: open-loop gain 3, full drop
-0.6 V at tt; 1 um wide for 4 fF} -300 -320 0 0 0.2 0.2 {}
+0.6 V at tt; 1 um wide for 4 fF} -420 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 140 -300 0 0 {name=R2 w=1e-6 l=56e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R1} 160 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -560 -150 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
@@ -70,8 +70,9 @@ T {returns the photocurrent
 to vcc in power-down} -800 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 1 {name=M6 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l14 lab=pdb}
-T {holds CB at vcc
-in power-down} 700 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 680 -270 3 0 {name=l40 lab=inn}
+T {holds CB at vcc in power-down,
+ahead of c2 at power-down entry} 700 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 60 0 0 {name=M7 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 60 0 1 {name=l15 lab=gnd}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l16 lab=pre}
@@ -144,8 +145,6 @@ N -680 -330 -680 -520 {lab=vcc}
 N -680 -270 -680 -80 {lab=outn}
 N -680 -80 -580 -80 {lab=outn}
 N 680 -330 680 -520 {lab=vcc}
-N 680 -270 680 -80 {lab=outp}
-N 680 -80 580 -80 {lab=outp}
 N 260 430 260 620 {lab=gnd}
 N -700 350 -700 320 {lab=ib}
 N -800 320 -760 320 {lab=ib}
