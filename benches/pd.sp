@@ -30,6 +30,8 @@ rload outp outn 100
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* Power-down operating points with every device off failed to converge at the default gmin
+.options gmin=1e-11
 .options method=gear reltol=1e-4
 * SAVED NODES, the judged device terminals and what is measured
 .include $ROOT/build/benches/pd_save.inc

@@ -64,8 +64,9 @@ rload outp outn 100
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* The operating point at ss_cold with no input current fails to converge at the default gmin
-.options gmin=1e-10
+* The operating point at ss_cold with no input current fails to converge without a path from every
+* node to ground; 1 Tohm moves no figure
+.options rshunt=1e12
 .control
 set wr_vecnames
 set wr_singlescale

@@ -76,9 +76,9 @@ column names what covers it in this project.
      - The offset window ends 200 ns after ready, before the normal-mode loop settles, so a
        leakage-driven drift during the burst goes unseen.
      - hides an offset miss
-     - The wake bench also takes the settled normal-mode offset of the same sample, 4 us after
-       ready, and reports the larger magnitude.
-     - rows offset, offset_mc
+     - The wake bench also takes the settled normal-mode offset of the same sample, from the
+       closed loop's operating point in normal mode, and reports it as its own figure.
+     - rows offset_settled and offset_settled_iin
    * - 11
      - Photocurrent returned to vcc in power-down is subtracted from the supply current, so up to
        25 uA of leakage could pass.
@@ -86,3 +86,111 @@ column names what covers it in this project.
      - The pd bench takes the current leaving the lane's ground pin, which is the supply current
        plus the returned photocurrent.
      - row pd_current
+
+Review of the first landing
+---------------------------
+
+The first cut of the lane was read as a designer reads it and simulated block by block at tt,
+ss_cold and ff_hot, and the revised plan was then read once more by hand calculation. The numbers
+follow that review. Each case below was seen in a simulation or shown by hand, and each is now
+covered by a bench or row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The TIA's open-loop gain was 1.1 to 1.5, so it gave 60 dBohm against 2RF = 65 dBohm and
+       alone set 13.4 GHz at ss_cold.
+     - blocks bw
+     - The input pair runs at 0.75 mA a side (Nx = 2 in two halves) into 400 ohm rsil loads 1 um
+       wide, for an open-loop gain of about 3. RF is 1.06 kohm, so the TIA gives 63.5 to 65.1
+       dBohm against 2RF = 66.5 dBohm.
+     - row bw at every corner at the selected code; stab prints tia_midband_db
+   * - 10
+     - Tail currents were PTAT on rppd while every load is rsil, so gain spread 5.2 dB over the
+       corners and load drops moved from 0.45 to 0.81 V.
+     - costs margin
+     - The bias core's resistor is rsil (delta-VBE across rsil), so gm R is constant and every
+       load drop scales with absolute temperature alone.
+     - midband_db of the ac bench at every corner, in the results table
+   * - 11
+     - Forward-biased collector-base junctions, up to 0.24 V at DC (Cherry-Hooper input at
+       ff_hot) and 0.57 V at wake-up; no row judged forward bias.
+     - costs margin
+     - Load drops are set so that each stage's drop exceeds the next one's. The Cherry-Hooper
+       feedback resistor is 210 ohm, so its input keeps 0.14 V or more at ff_hot. The stress
+       script prints the largest forward bias.
+     - rows vcb_dc (op bench) and vbc_eye (eye bench); wake-up figures in the failure notes
+   * - 12
+     - CB's shelf made a 31-bit run droop by about 10%.
+     - costs margin
+     - CB is 5.9 pF, so the shelf pole is 37 to 58 MHz and a 31-bit run at 25 Gb/s droops by at
+       most 1 dB.
+     - row droop (droop bench)
+   * - 13
+     - The PA's capacitor bank hung on one emitter, so the half-circuits differed by 16% at
+       10 GHz (CM/DM 8.2%).
+     - costs margin
+     - Each weight is split into two capacitors, one on each emitter, with the switch between
+       them and a 50 kohm DC path at each switch node.
+     - row cmdm (ac bench)
+   * - 14
+     - The start-up fault could not fail startup, because the clamp XMCL starts the core alone,
+       slowly.
+     - a fault that can't be caught
+     - The start bench also releases pd with vcc steady and times the bias; the start-up fault is
+       aimed at that row. XMCL is recorded as a start-up path.
+     - row bias_wake, fault startup_dead
+   * - 15
+     - The offset loop was simulated at 20 uA only; at 0 uA the fast crossover fell to 3.1 MHz.
+     - hides a miss
+     - The input DC current is a deck parameter of wake and stab, run at 0 and 50 uA too.
+     - rows offset_iin, offset_settled_iin, loop_fc_fast_iin
+   * - 16
+     - ``make eye`` failed on a fresh clone because the plot needs matplotlib.
+     - the first command fails
+     - The Makefile makes the venv from requirements.txt; CI calls ``make test``.
+     - CI on a clean clone with an empty HOME
+   * - 17
+     - Every leaf schematic was a grid of symbols joined by labels.
+     - can't be reviewed
+     - kakora_tia and kakora_ch are drawn with wires, signal left to right. The other five follow.
+     - netlists compared device for device before and after the redraw
+   * - 18
+     - A 1 ns wake glitch across a clock edge gives one cycle of pd low with pre and fast high.
+     - a boosted burst from a glitch
+     - Not fixed yet: the sequencer's testbench comes with its own work.
+     - listed in signoff/pending (seq_testbench)
+   * - 19
+     - A TIA gain of 3 needs a full load drop of 0.45 V or more, against the old 0.23 V rule for
+       follower-fed pairs.
+     - a target can't be met
+     - The rule gives way to the stage's real bound. With a 0.6 V full drop at tt the worst
+       collector-base voltage with data is 0.90 V (ss_cold), and in power-down and wake-up 1.17 V.
+     - rows vcb and vcb_eye at every corner
+   * - 20
+     - The CB pole was written as (1 + A)/(2 pi RF CB); it is (1 + 2A)/((1 + A) 2 pi RF CB), and
+       a 0.63 dB drop at 25 Gb/s needs the pole at most 15 MHz.
+     - a target can't be met
+     - The own row is at most 1 dB over 31 bits. The fast crossover must stay between 4 MHz and
+       a third of the pole; the shelf pole is fitted from the stab bench's TIA response.
+     - rows droop and loop_fc_fast_iin; the pole against the crossover in the failure notes
+   * - 21
+     - Wake at three input currents and trim searches inside ac, noise and eye would take
+       4,500 to 6,400 s of simulation.
+     - threatens the CI time
+     - The settled offset comes from the closed loop's operating point and the wake run is
+       710 ns; the eight codes of a search run in one ngspice session with alterparam.
+     - the time that .ci/run prints
+   * - 22
+     - Once the TIA is drawn, a CB fault in its schematic reaches only the LVS reference.
+     - a fault that can't be caught
+     - The model-moving fault sits in the offset loop, which stays schematic: the integrating
+       capacitor entered ten times too large.
+     - row loop_fc_fast, fault integrator_cap_10x

@@ -12,22 +12,26 @@ Emitter resistance halves the gain
    a small device. The TIA loop gain fell to about 1 and the Cherry-Hooper stage gave 2 dB. The
    stages were resized with it counted (Cherry-Hooper Nx = 2, a smaller degeneration resistor).
 
-The TIA's headroom rule limits its gain
+The TIA's headroom rule limited its gain
    Keeping the TIA's full load drop below 0.23 V at ss_cold, so that the follower-fed
-   Cherry-Hooper pair stays below 1.2 V collector-base when switched, caps the TIA's open-loop gain
-   near 1.5. The TIA gives about 60 dBohm, and the Cherry-Hooper stage (+13.5 dB) and a buffer at
-   -1.3 dB make up the 76 dBohm midband. The split differs from the plan's budget.
+   Cherry-Hooper pair stays below 1.2 V collector-base when switched, capped the TIA's open-loop
+   gain near 1.5, and the TIA gave 60 dBohm. That rule was stricter than the stage's real bound
+   (the follower's VBE plus the previous full drop less the smallest own drop). The TIA now runs
+   a 0.6 V full drop at tt for an open-loop gain of about 3, and the Cherry-Hooper feedback
+   resistor was cut from 317 to 210 ohm so that the stage's gain and its input's collector-base
+   margin follow.
 
 Wide sinks peak the split-tail stages
    The drain capacitance of wide sg13_hv sinks (about 0.85 fF/um) on split tails raised the gain
    gradually from 300 MHz up, and every trim code overshot by 17 to 30%. The post-amplifier now
    has narrow sinks at high overdrive and the buffer a common tail.
 
-Vcb of the Cherry-Hooper input at hot corners (open)
-   With data at ss_hot the Cherry-Hooper input transistor is forward biased by 0.17 to 0.25 V
-   collector-base, and by 0.11 V at DC at ff_hot, because the 1 mA drop across its 320 ohm
-   feedback resistor grows with rsil's temperature coefficient. No row is missed. A smaller load
-   or a resistor from vcc to the first-stage collectors would mend it.
+Vcb of the Cherry-Hooper input at hot corners
+   With data at ss_hot the Cherry-Hooper input transistor was forward biased by 0.17 to 0.25 V
+   collector-base, and by 0.24 V at DC at ff_hot, because the bias was PTAT on rppd and the drop
+   across its 317 ohm feedback resistor grew with rsil's temperature coefficient. With the bias on
+   rsil and a 210 ohm feedback resistor every signal-path HBT keeps at least 0.066 V reverse at
+   DC (row vcb_dc).
 
 The input overshoots vcc at wake-up (open)
    Between ``pdb`` rising and the follower sinks conducting, the photocurrent lifts ``in`` to
@@ -42,9 +46,12 @@ The CB step distorts a step response
 Bias
 ----
 
-The PTAT current came out flat over temperature
-   rsil's temperature coefficient (about +3100 ppm/K) cancelled the PTAT slope, so the output rose
-   only 1% from 27 C to 85 C. The PTAT resistor is rppd (about +170 ppm/K).
+The PTAT current on rppd let gain and drops follow rsil
+   rsil's temperature coefficient (about +3100 ppm/K) cancels a delta-VBE slope, so the first
+   cut moved the core's resistor to rppd to get a PTAT current. The loads are rsil, so I x R then
+   followed rsil's coefficient and corner: 5.2 dB of gain spread and load drops from 0.45 to
+   0.81 V. The core's resistor is rsil again, on purpose: the current is nearly flat over
+   temperature, gm x R is constant and each drop scales with absolute temperature only.
 
 The bias woke too slowly
    A 1 uA sink had to discharge the start-up sense node, so the core took more than 50 ns to
@@ -100,3 +107,70 @@ d_cosim delays every output by 1 ns
 A coarse timescale races wake against the clock
    With a timescale of 1 ns / 1 ns Icarus rounds the inputs to 1 ns, and a wake request just
    after a clock edge landed on the edge. The sequencer uses 1 ns / 1 ps.
+
+Signal path, second cut
+-----------------------
+
+The boost line floated at DC
+   With pre low the boost switch is off and the line ``bst`` was held only by subthreshold
+   leakage, so the lane's operating point failed at the ss process and 27 C (and the trim search,
+   which runs there, needed a shunt on every node). MBOFF ties ``bst`` to the mirror gate while
+   pre is low.
+
+CB was precharged at the boosted level
+   The boost doubled the TIA's tail while pre tied inn to the follower output, so CB came up
+   0.2 V low. When pre fell the input pair switched and Q2 reached 1.21 V collector-base (1.27 V
+   at ff_cold). The TIA has no boost leg now; its small sinks bias within the 50 ns of BIAS.
+
+The boosted Cherry-Hooper stage stressed the PA
+   While the TIA is still unbalanced early in BIAS the Cherry-Hooper stage is fully switched, and
+   with its currents doubled its low output fell to 1.24 V while the PA's off collector sat at
+   2.44 V, 1.20 V collector-base at ff_hot. The Cherry-Hooper stage has no boost leg either.
+
+Power-down entry lifts c2 before CB
+   At power-down entry the tail stops within 0.5 ns and c2 rises to vcc while CB holds inn at
+   its active level, so Q2 saw vcc - inn, about 1.25 V at ff_cold. The pull-up M6 now holds inn
+   itself rather than outp, at twice M5's width, so CB rises with c2 and the peak is 1.15 V. Until R4
+   catches up, Q4's emitter sits up to 0.8 V above its base for about 2 ns, which no row judges.
+
+The loop sweep read exactly zero current
+   Above about 200 MHz the stab bench's return current through the 1 F capacitor rounds to zero
+   at some points, and db() fails (seen at ss_cold). The loop sweep ends at 100 MHz, far above
+   both crossovers.
+
+Operating points that failed at the default gmin
+   With no photocurrent at ss_cold the stab bench's operating point failed at the default gmin
+   and fell back to a transient operating point that ran for minutes, and with the extracted TIA
+   the pd bench failed the same way at tt and ss_cold. The stab bench sets gmin to 1e-10 and the
+   pd bench to 1e-11. The power-down current at ff_hot moved from 0.02338 to 0.02367 uA.
+
+FAST was too short at 50 uA
+   At ss_hot and 50 uA the error after precharge is about 440 mV, and after 12 FAST cycles
+   9 mV was left, so the offset at ready was 15.5 mV. FAST now lasts 16 cycles and wake-up takes
+   270 ns.
+
+The fast crossover against the CB pole (open)
+   The fast crossover must stay between 4 MHz and a third of the CB pole. On the extracted TIA
+   it spans 4.5 MHz (ss_hot, 0 uA) to 21.2 MHz (ff_cold, 50 uA), while the shelf pole fitted
+   from the stab bench is 40.7 MHz at ss and 57.8 MHz at ff, so at ff_cold and 50 uA the
+   crossover is the pole over 2.7. The crossover rises 1.75 times from 0 to 50 uA because the
+   injection device's transconductance follows its current. Running the injection at 100 uA
+   (sink 40 um, source 100 um) cut the spread to 3.5 times and met the window (4.9 to
+   16.9 MHz), but its larger transconductance raised the FAST to HOLD step, and the offset at
+   ready at ss_hot and 50 uA rose to 16 mV, so that change was taken back. A degenerated
+   injection source costs the fast OTA its output range.
+
+Folded resistors read high after extraction
+   rsil has no bent PCell, so each load is drawn as series segments, and each segment adds its
+   own contact resistance, about 9 ohm a segment at 1 um width. The TIA's 400 ohm loads in seven
+   segments extracted at 455 ohm, which raised the TIA's full drop until Q2 reached 1.2 V
+   collector-base at power-down entry at ff_hot. They are now three segments of 18 um (about
+   405 ohm extracted). LVS compares drawn lengths, so the schematic keeps the drawn length and the
+   extracted netlist carries the real value. A segment length must also be a whole micrometre or
+   the PCell rounds it (a 56 um load in five segments came out 55 um).
+
+The clamp XMCL is a start-up path
+   XMCL, which clamps Q2's collector-base while the mirror gates discharge, also starts the core
+   on its own, slowly: with the start-up device dead the core starts in 300 to 400 ns through
+   XMCL. The start bench therefore times the bias from a pd release (row bias_wake), where the
+   dead start-up device shows.

@@ -3,13 +3,14 @@ source layout/kakora.tcl
 # SIZES
 set nx_in 1                 ;# each half of Q1 and Q2
 set nx_out 2                ;# Q3, Q4
-set load {1 56 7}           ;# R1, R2 w l, in an odd number of segments
+set load {1 54 3}           ;# R1, R2 w l, in an odd number of segments
 set feedback {1 8}          ;# R3a, R3b, R4a, R4b w l
 set cb {25.6 25.6 6}        ;# C1 unit w l and count, in two rows
 set reference {5 0.5 1}     ;# M1 w l ng
 set tail {75 0.5 15}        ;# M2
 set follower {50 0.5 10}    ;# M3, M4
-set pullup {10 0.4 2}       ;# M5, M6
+set pullup {10 0.4 2}       ;# M5
+set pullup_inn {20 0.4 4}   ;# M6
 set precharge {20 0.45 4}   ;# M7
 
 # DEVICES
@@ -31,6 +32,7 @@ devices kakora_tia [list \
     "kakora_tia_mtail nmosHV [mos $tail]" \
     "kakora_tia_mfollower nmosHV [mos $follower]" \
     "kakora_tia_mpullup pmosHV [mos $pullup]" \
+    "kakora_tia_mpullup_inn pmosHV [mos $pullup_inn]" \
     "kakora_tia_mprecharge nmosHV [mos $precharge]"]
 cellname create kakora_tia
 load kakora_tia
@@ -78,7 +80,8 @@ lassign $extent(kakora_tia_mpullup) - - pullup_right
 set x [expr {[lindex $extent(kakora_tia_qout) 0] - $offset - $pair_x - 2.5 - $pullup_right}]
 set pullup_y [expr {$pair_y - 2.5}]
 place M5 kakora_tia_mpullup $x $pullup_y
-place M6 kakora_tia_mpullup [expr {-$x}] $pullup_y h
+lassign $extent(kakora_tia_mpullup_inn) - - pullup_inn_right
+place M6 kakora_tia_mpullup_inn [expr {$pullup_inn_right - $pullup_right - $x}] $pullup_y h
 set pullups {}
 foreach {name net} {M5 outn M6 inn} {
     lassign [bars $name 0.25 0.75] source_y drain_y

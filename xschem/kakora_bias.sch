@@ -87,25 +87,19 @@ C {devices/lab_pin.sym} 1300 370 0 1 {name=l43 lab=vcc}
 C {devices/lab_pin.sym} 1300 400 0 1 {name=l44 lab=vcc}
 T {1:1, 100 uA} 1240 445 0 0 0.2 0.2 {}
 T {BOOST WHILE PRE} -60 670 0 0 0.3 0.3 {}
-T {No boost leg for the TIA: its tail must run at its own current while pre sets CB, or CB is precharged 0.2 V low and the input pair switches when pre ends} 280 720 0 0 0.2 0.2 {}
+T {No boost leg for the TIA, whose tail must run at its own current while pre sets CB (else CB is precharged 0.2 V low), nor for the Cherry-Hooper stage, whose doubled drops while the TIA is still unbalanced put the PA input 1.2 V below its collector} 280 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MBSW l=0.4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l45 lab=bst}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l46 lab=preb}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l47 lab=vcc}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l48 lab=vcc}
-T {shared boost switch, 0.4 mA at 15 mV} -40 845 0 0 0.2 0.2 {}
+T {shared boost switch, 0.3 mA at 10 mV} -40 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 800 0 0 {name=MBOFF l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 830 0 1 {name=l300 lab=bst}
 C {devices/lab_pin.sym} 2500 800 0 0 {name=l301 lab=pre}
 C {devices/lab_pin.sym} 2540 770 0 1 {name=l302 lab=pg}
 C {devices/lab_pin.sym} 2540 800 0 1 {name=l303 lab=vcc}
 T {ties the boost line to pg while pre is low, so no node floats at DC} 2480 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 800 0 0 {name=MB2 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 830 0 1 {name=l53 lab=ib_ch}
-C {devices/lab_pin.sym} 620 800 0 0 {name=l54 lab=pg}
-C {devices/lab_pin.sym} 660 770 0 1 {name=l55 lab=bst}
-C {devices/lab_pin.sym} 660 800 0 1 {name=l56 lab=vcc}
-T {1:1, doubles the output while pre is high} 600 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MB3 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l57 lab=ib_pa}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l58 lab=pg}

@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 200 0 0 0 {name=l3 lab=gnd}
 T {Q2a, Q2b: match Q1a, Q1b} 60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 1 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l4 lab=gnd}
-C {sg13g2_pr/rsil.sym} -140 -300 0 0 {name=R1 w=1e-6 l=56e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rsil.sym} -140 -300 0 0 {name=R1 w=1e-6 l=54e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {400 ohm: open-loop gain 3, full drop
 0.6 V at tt; 1 um wide for 4 fF} -420 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 140 -300 0 0 {name=R2 w=1e-6 l=56e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rsil.sym} 140 -300 0 0 {name=R2 w=1e-6 l=54e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R1} 160 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -560 -150 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} -580 -150 0 0 {name=l5 lab=gnd}
@@ -68,11 +68,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -700 -300 0 0 {name=M5 l=0.4u w=10u ng=2 m=1 mode
 C {devices/lab_pin.sym} -720 -300 0 0 {name=l12 lab=pdb}
 T {returns the photocurrent
 to vcc in power-down} -800 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 1 {name=M6 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 1 {name=M6 l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l14 lab=pdb}
 C {devices/lab_pin.sym} 680 -270 3 0 {name=l40 lab=inn}
-T {holds CB at vcc in power-down,
-ahead of c2 at power-down entry} 700 -260 0 0 0.2 0.2 {}
+T {holds CB at vcc in power-down; twice M5,
+so inn rises with c2 at power-down entry} 700 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 60 0 0 {name=M7 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 60 0 1 {name=l15 lab=gnd}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l16 lab=pre}
