@@ -177,6 +177,23 @@ proc folded {name cell count x y gap {first 1}} {
     return [expr {$x + $count * ($width + $gap) - $gap}]
 }
 
+# INPUT QUAD
+# Q1a Q2a over Q2b Q1b about x = 0, the two halves of each side on opposite corners. q1 and q2 name
+# the base, collector and emitter nets of each side.
+proc quad {cell nx gap row q1 q2} {
+    set offset [expr {($nx - 1) * 0.925}]
+    set x [expr {$gap + $offset}]
+    foreach {name column_x y} [list Q1a -$x 1 Q2a $x 1 Q2b -$x -1 Q1b $x -1] {
+        place $name $cell [expr {$column_x - $offset}] [expr {$y * $row / 2}]
+    }
+    foreach {name nets} [list Q1a $q1 Q2a $q2 Q2b $q2 Q1b $q1] {
+        lassign $nets base collector emitter
+        npn_to_track $name base $base
+        npn_to_track $name collector $collector
+        npn_to_track $name emitter $emitter
+    }
+}
+
 # One end of a resistor segment (0 the lower, 1 the upper), brought in metal1 to a metal3 line,
 # from the middle of its head or at a given x that still touches it
 proc to_line {name end line_name y {x ""}} {

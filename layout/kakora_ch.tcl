@@ -41,17 +41,8 @@ set column(outp) $column(inp)
 set column(outn) $column(inn)
 set row 7.11
 
-# INPUT QUAD, Q1a Q2a over Q2b Q1b
-set offset [expr {($nx_in - 1) * 0.925}]
-set x [expr {5.0 + $offset}]
-foreach {name column_x y} [list Q1a -$x 1 Q2a $x 1 Q2b -$x -1 Q1b $x -1] {
-    place $name kakora_ch_qin [expr {$column_x - $offset}] [expr {$y * $row / 2}]
-}
-foreach {name base collector emitter} {Q1a inp xn ea  Q2a inn xp eb  Q2b inn xp eb  Q1b inp xn ea} {
-    npn_to_track $name base $base
-    npn_to_track $name collector $collector
-    npn_to_track $name emitter $emitter
-}
+# INPUT QUAD
+quad kakora_ch_qin $nx_in 5.0 $row {inp xn ea} {inn xp eb}
 
 # OUTPUT PAIR
 set offset [expr {($nx_out - 1) * 0.925}]

@@ -46,17 +46,8 @@ foreach net {outn c1 tail inp inn c2 outp} x {-3.0 -2.1 -1.2 0 1.2 2.1 3.0} {
 set column(vcc) $column(inp)
 set row 7.11
 
-# INPUT QUAD, Q1a Q2a over Q2b Q1b
-set offset [expr {($nx_in - 1) * 0.925}]
-set x [expr {5.3 + $offset}]
-foreach {name column_x y} [list Q1a -$x 1 Q2a $x 1 Q2b -$x -1 Q1b $x -1] {
-    place $name kakora_tia_qin [expr {$column_x - $offset}] [expr {$y * $row / 2}]
-}
-foreach {name base collector} {Q1a inp c1  Q2a inn c2  Q2b inn c2  Q1b inp c1} {
-    npn_to_track $name base $base
-    npn_to_track $name collector $collector
-    npn_to_track $name emitter tail
-}
+# INPUT QUAD
+quad kakora_tia_qin $nx_in 5.3 $row {inp c1 tail} {inn c2 tail}
 
 # FOLLOWERS AND PULL-UPS
 # The pull-ups M5 and M6 stand outside the followers, each in its own well with a tie over it.

@@ -29,7 +29,7 @@ C {sg13g2_pr/npn13G2.sym} -40 0 0 1 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l4 lab=gnd}
 C {sg13g2_pr/rsil.sym} -200 170 0 0 {name=R1 w=6e-6 l=7.335e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {small degeneration,
-CH gain about 13 dB} -250 60 0 0 0.2 0.2 {}
+CH gain about 10 dB} -250 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l5 lab=gnd}
 T {Nx=2 at 1 mA

@@ -71,8 +71,10 @@ to vcc in power-down} -800 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 1 {name=M6 l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l14 lab=pdb}
 C {devices/lab_pin.sym} 680 -270 3 0 {name=l40 lab=inn}
-T {holds CB at vcc in power-down; twice M5,
-so inn rises with c2 at power-down entry} 700 -260 0 0 0.2 0.2 {}
+T {holds CB at vcc in
+power-down; twice M5,
+so inn rises with c2
+at power-down entry} 730 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 60 0 0 {name=M7 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 60 0 1 {name=l15 lab=gnd}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l16 lab=pre}
