@@ -34,10 +34,14 @@ Vcb of the Cherry-Hooper input at hot corners
    DC (row vcb_dc).
 
 The input overshoots vcc at wake-up (open)
-   Between ``pdb`` rising and the follower sinks conducting, the photocurrent lifts ``in`` to
-   vcc + 0.56 V for about 1 ns, which forward biases the TIA input transistor's collector-base
-   junction. It stays below the 3.3 V rating of sg13_hv. Releasing the clamps after the bias is up
-   would mend it.
+   Between ``pdb`` rising and the follower sinks conducting, the photocurrent lifts ``in`` above
+   vcc and forward biases the collector-base junctions down the chain. In the wake bench at
+   ss_cold and 50 uA, ``in`` reaches vcc + 0.75 V 37 ns after the wake request, and the forward bias
+   peaks at 0.74 V on the TIA's Q1, 0.69 V on the Cherry-Hooper input and 0.50 V on the PA,
+   above 0.3 V for about 7 ns (12 ns on the PA). At the other corners and currents the largest
+   forward bias in the wake bench is 0.51 to 0.74 V. ``in`` stays below the 3.3 V rating of
+   sg13_hv and no row judges forward bias during wake-up; releasing the pull-ups only after the
+   bias is up would mend it.
 
 The CB step distorts a step response
    The high-pass step of CB near 20 to 30 MHz made the settled level of a step response drift, so
@@ -151,14 +155,15 @@ FAST was too short at 50 uA
 
 The fast crossover against the CB pole (open)
    The fast crossover must stay between 4 MHz and a third of the CB pole. On the extracted TIA
-   it spans 4.5 MHz (ss_hot, 0 uA) to 21.2 MHz (ff_cold, 50 uA), while the shelf pole fitted
-   from the stab bench is 40.7 MHz at ss and 57.8 MHz at ff, so at ff_cold and 50 uA the
-   crossover is the pole over 2.7. The crossover rises 1.75 times from 0 to 50 uA because the
-   injection device's transconductance follows its current. Running the injection at 100 uA
-   (sink 40 um, source 100 um) cut the spread to 3.5 times and met the window (4.9 to
-   16.9 MHz), but its larger transconductance raised the FAST to HOLD step, and the offset at
-   ready at ss_hot and 50 uA rose to 16 mV, so that change was taken back. A degenerated
-   injection source costs the fast OTA its output range.
+   it spans 4.49 MHz (ss_hot, 0 uA) to 20.75 MHz (ff_cold, 50 uA), while the shelf pole fitted
+   from the stab bench's TIA response is 39.1 MHz at ss_hot, 46.4 MHz at tt and 57.5 MHz at
+   ff_cold, so at the ff corners and 50 uA the crossover is the pole over 2.8 to 2.9. The
+   crossover rises 1.75 times from 0 to 50 uA because the injection device's transconductance
+   follows its current. Running the injection at 100 uA (sink 40 um, source 100 um) cut the
+   spread to 3.5 times and met the window (4.9 to 16.9 MHz on an earlier layout), but its larger
+   transconductance raised the FAST to HOLD step, and the offset at ready at ss_hot and 50 uA
+   rose to 16 mV, so that change was taken back. A degenerated injection source costs the fast
+   OTA its output range.
 
 Folded resistors read high after extraction
    rsil has no bent PCell, so each load is drawn as series segments, and each segment adds its
