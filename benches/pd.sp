@@ -30,8 +30,9 @@ rload outp outn 100
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* Power-down operating points with every device off failed to converge at the default gmin
-.options gmin=1e-11
+* With every device off the operating point needs a path from every node to ground. The 1 Tohm
+* shunts draw a few nanoamperes from vcc at most, which the supply current includes.
+.options rshunt=1e12
 .options method=gear reltol=1e-4
 * SAVED NODES, the judged device terminals and what is measured
 .include $ROOT/build/benches/pd_save.inc

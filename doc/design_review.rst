@@ -109,7 +109,7 @@ covered by a bench or row.
        alone set 13.4 GHz at ss_cold.
      - blocks bw
      - The input pair runs at 0.75 mA a side (Nx = 2 in two halves) into 400 ohm rsil loads 1 um
-       wide, for an open-loop gain of about 3. RF is 1.06 kohm, so the TIA gives 63.5 to 65.1
+       wide, for an open-loop gain of about 3. RF is 1.06 kohm, so the TIA gives 63.3 to 65.0
        dBohm against 2RF = 66.5 dBohm.
      - row bw at every corner at the selected code; stab prints tia_midband_db
    * - 10
@@ -124,14 +124,14 @@ covered by a bench or row.
        ff_hot) and 0.57 V at wake-up; no row judged forward bias.
      - costs margin
      - Load drops are set so that each stage's drop exceeds the next one's. The Cherry-Hooper
-       feedback resistor is 210 ohm, so its input keeps 0.14 V or more at ff_hot. The stress
-       script prints the largest forward bias.
+       feedback resistor is 210 ohm, and every signal-path HBT keeps at least 0.066 V reverse at
+       DC. The stress script prints the largest forward bias.
      - rows vcb_dc (op bench) and vbc_eye (eye bench); wake-up figures in the failure notes
    * - 12
      - CB's shelf made a 31-bit run droop by about 10%.
      - costs margin
-     - CB is 5.9 pF, so the shelf pole is 37 to 58 MHz and a 31-bit run at 25 Gb/s droops by at
-       most 1 dB.
+     - CB is 5.9 pF, so the shelf pole is 39 to 58 MHz and a 31-bit run at 25 Gb/s droops by at
+       most 0.94 dB.
      - row droop (droop bench)
    * - 13
      - The PA's capacitor bank hung on one emitter, so the half-circuits differed by 16% at
@@ -172,7 +172,7 @@ covered by a bench or row.
        follower-fed pairs.
      - a target can't be met
      - The rule gives way to the stage's real bound. With a 0.6 V full drop at tt the worst
-       collector-base voltage with data is 0.90 V (ss_cold), and in power-down and wake-up 1.17 V.
+       collector-base voltage with data is 0.90 V (ss_cold), and in power-down and wake-up 1.15 V.
      - rows vcb and vcb_eye at every corner
    * - 20
      - The CB pole was written as (1 + A)/(2 pi RF CB); it is (1 + 2A)/((1 + A) 2 pi RF CB), and

@@ -145,8 +145,10 @@ The loop sweep read exactly zero current
 Operating points that failed at the default gmin
    With no photocurrent at ss_cold the stab bench's operating point failed at the default gmin
    and fell back to a transient operating point that ran for minutes, and with the extracted TIA
-   the pd bench failed the same way at tt and ss_cold. The stab bench sets gmin to 1e-10 and the
-   pd bench to 1e-11. The power-down current at ff_hot moved from 0.02338 to 0.02367 uA.
+   the pd bench failed the same way at tt and ss_cold, and at a crossed corner (ff process at
+   2.375 V and 85 C) with gmin raised to 1e-11. Both decks now shunt every node to ground with
+   1 Tohm, which converges everywhere. The shunts add about 1.4 nA to the power-down current at
+   ff_hot (0.02496 against 0.02359 uA).
 
 FAST was too short at 50 uA
    At ss_hot and 50 uA the error after precharge is about 440 mV, and after 12 FAST cycles

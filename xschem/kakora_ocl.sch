@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 660 1570 0 1 {name=l111 lab=fts}
 C {devices/lab_pin.sym} 620 1600 0 0 {name=l112 lab=ib}
 C {devices/lab_pin.sym} 660 1630 0 1 {name=l113 lab=gnd}
 C {devices/lab_pin.sym} 660 1600 0 1 {name=l114 lab=gnd}
-T {tail, about 80 uA, stays on between modes; sets the fast crossover to a third of the CB pole or less} 600 1645 0 0 0.2 0.2 {}
+T {tail, about 80 uA, stays on between modes; sets the fast crossover, 4.5 to 21 MHz over the corners and input currents} 600 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1600 0 0 {name=MFLA l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1630 0 1 {name=l115 lab=fa}
 C {devices/lab_pin.sym} 940 1600 0 0 {name=l116 lab=fa}

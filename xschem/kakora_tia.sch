@@ -50,8 +50,8 @@ C {sg13g2_pr/rppd.sym} 540 220 0 1 {name=R4a w=1e-6 l=8e-6 model=rppd body=gnd s
 C {sg13g2_pr/rppd.sym} 400 220 0 1 {name=R4b w=1e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R3a, R3b} 400 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=C1 model=cap_cmim w=25.6e-6 l=25.6e-6 m=6 spiceprefix=X}
-T {CB 5.9 pF: shelf pole 37 to 58 MHz,
-three times the fast crossover} 300 430 0 0 0.2 0.2 {}
+T {CB 5.9 pF: shelf pole 39 to 58 MHz,
+under 1 dB of droop over 31 bits} 300 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -720 380 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {diode, 100 uA at
 about 0.3 V overdrive} -800 480 0 0 0.2 0.2 {}
