@@ -64,9 +64,9 @@ rload outp outn 100
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* The operating point at ss_cold with no input current fails to converge without a path from every
-* node to ground; 1 Tohm moves no figure
-.options rshunt=1e12
+* The operating point at ss_cold fails to converge without a path from every node to ground and a
+* larger gmin; 1 Tohm and 1 nS move neither crossover nor phase margin
+.options rshunt=1e12 gmin=1e-9
 .control
 set wr_vecnames
 set wr_singlescale

@@ -57,8 +57,10 @@ column names what covers it in this project.
      - The planted fault "CB = 1 pF" moves the CB pole away from both crossovers and can't fail
        loop_pm.
      - a fault that can't be caught
-     - The fault plants CB ten times too large (50 pF), below the fast crossover.
-     - fault against loop_pm_fast (not planted yet, listed in signoff/pending)
+     - The fault was to plant CB ten times too large (50 pF). That fault could not fail
+       loop_pm_fast either, and once the TIA is drawn it cannot reach the simulation, so the
+       integrating capacitor of the offset loop stands in its place (finding 22 below).
+     - fault integrator_cap_10x against loop_fc_fast
    * - 8
      - A PRBS source that starts on a bit settles the loop for 0 or 40 uA, so the eye reads
        about 22 mV low.

@@ -147,8 +147,10 @@ Operating points that failed at the default gmin
    and fell back to a transient operating point that ran for minutes, and with the extracted TIA
    the pd bench failed the same way at tt and ss_cold, and at a crossed corner (ff process at
    2.375 V and 85 C) with gmin raised to 1e-11. Both decks now shunt every node to ground with
-   1 Tohm, which converges everywhere. The shunts add about 1.4 nA to the power-down current at
-   ff_hot (0.02496 against 0.02359 uA).
+   1 Tohm. The shunts add about 1.4 nA to the power-down current at ff_hot (0.02496 against
+   0.02359 uA). The stab bench also needs gmin at 1 nS: with the shunts alone its operating point
+   still failed at ss_cold in the copy with the planted integrator fault. Its crossovers and
+   phase margins at ss_cold are unchanged to four digits.
 
 FAST was too short at 50 uA
    At ss_hot and 50 uA the error after precharge is about 440 mV, and after 12 FAST cycles
