@@ -31,8 +31,12 @@ Every figure below comes from `signoff sim signoff/kakora.toml BENCH --corner CO
 one bench at each of the five locked corners (tt; ss_hot and ss_cold at 2.375 V, 85 C and -20 C;
 ff_hot and ff_cold at 2.625 V, 85 C and -20 C), and the wake bench with its 20 fixed-seed mismatch
 samples at tt, run on the design at commit dc85c99. Later commits change only documents, schematic
-notes, the fault patches and how the layout scripts are written, not a device or a shape, and the
-pd deck's convergence aid (pd_current below is from the pd deck as it stands). The lane
+notes, the fault patches, how the layout scripts are written (not a device or a shape) and the
+convergence aids of the pd and stab decks. The CI run of `.ci/run` on a clean clone at commit
+0caf8ee gave the same worst figures to the digits shown (pd_current below is from that run), with
+SIGNOFF OPEN for kakora, only the model and sequencer rows open, SIGNOFF PASS for kakora_tia and
+kakora_ch, 84 unit tests passed, both planted circuit faults and the layout fault caught, and
+`make test` took 16 min 20 s on 8 cores. The lane
 simulates the drawn TIA and Cherry-Hooper stage extracted from their layouts, and the other five
 cells as schematics with estimated wire loads. ac, noise and eye first run the trim search, which
 picked code 4 at every corner.
