@@ -194,6 +194,49 @@ proc quad {cell nx gap row q1 q2} {
     }
 }
 
+# UPPER PAIR
+# Q3 and Q4 side by side a row and a half above the quad, each wired to the tracks of its base,
+# collector and emitter. Returns the emitter offset, the half spacing and the height.
+proc pair {cell nx row q3 q4} {
+    set offset [expr {($nx - 1) * 0.925}]
+    set pair_x [expr {6.0 + $offset}]
+    set pair_y [expr {1.5 * $row}]
+    place Q3 $cell [expr {-$pair_x - $offset}] $pair_y
+    place Q4 $cell [expr {$pair_x - $offset}] $pair_y
+    foreach {name nets} [list Q3 $q3 Q4 $q4] {
+        lassign $nets base collector emitter
+        npn_to_track $name base $base
+        npn_to_track $name collector $collector
+        npn_to_track $name emitter $emitter
+    }
+    return [list $offset $pair_x $pair_y]
+}
+
+# GROUND STRAP
+# A substrate tie along the bottom under a metal2 strap, labelled gnd on metal1
+proc ground_strap {left right ground_y ground_top} {
+    rect psd [expr {$left + 0.4}] [expr {$ground_y - 0.35}] [expr {$right - 0.4}] [expr {$ground_y + 0.35}]
+    rect psc [expr {$left + 0.5}] [expr {$ground_y - 0.25}] [expr {$right - 0.5}] [expr {$ground_y + 0.25}]
+    rect m2 $left [expr {$ground_y - 1.0}] $right $ground_top
+    for {set x [expr {$left + 1.0}]} {$x < $right - 1.0} {set x [expr {$x + 2.0}]} {
+        via $x [expr {$ground_y - 0.5}] 1 2
+    }
+    pin gnd m1 $left [expr {$ground_y - 1.0}] $right $ground_top
+}
+
+# SINK GATE LINE
+# The reference diode M1's drain joins a metal1 line under the sink row's gates, from the first
+# device's first finger to the last device's last. Returns its height and ends.
+proc gate_line {sinks_y first last} {
+    set gate_y [expr {$sinks_y - 0.44}]
+    lassign [lindex [shapes_of M1 m1] 1] x1 y1 x2 y2
+    vwire m1 [expr {($x1 + $x2) / 2}] $gate_y [expr {$y1 + 0.5}] 0.3
+    set sinks_left [lindex [shape $first poly 0] 0]
+    set sinks_right [lindex [shapes_of $last poly] end 2]
+    hwire m1 $gate_y $sinks_left $sinks_right 0.36
+    return [list $gate_y $sinks_left $sinks_right]
+}
+
 # One end of a resistor segment (0 the lower, 1 the upper), brought in metal1 to a metal3 line,
 # from the middle of its head or at a given x that still touches it
 proc to_line {name end line_name y {x ""}} {

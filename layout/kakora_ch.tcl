@@ -45,16 +45,7 @@ set row 7.11
 quad kakora_ch_qin $nx_in 5.0 $row {inp xn ea} {inn xp eb}
 
 # OUTPUT PAIR
-set offset [expr {($nx_out - 1) * 0.925}]
-set pair_x [expr {6.0 + $offset}]
-set pair_y [expr {1.5 * $row}]
-place Q3 kakora_ch_qout [expr {-$pair_x - $offset}] $pair_y
-place Q4 kakora_ch_qout [expr {$pair_x - $offset}] $pair_y
-foreach {name base collector} {Q3 xn outp  Q4 xp outn} {
-    npn_to_track $name base $base
-    npn_to_track $name collector $collector
-    npn_to_track $name emitter tail
-}
+lassign [pair kakora_ch_qout $nx_out $row {xn outp tail} {xp outn tail}] offset pair_x pair_y
 
 # LOADS AND FEEDBACK
 # The loads R4 R5 side by side over the pair, the feedback resistors R2 and R3 beside the npn13G2,
@@ -134,26 +125,14 @@ foreach name {M4a M4b} {
 via $column(tail) $drain_y 2 3
 on_track tail $drain_y
 
-# The reference diode's drain joins the gate line
-set gate_y [expr {$sinks_y - 0.44}]
-lassign [lindex [shapes_of M1 m1] 1] x1 y1 x2 y2
-vwire m1 [expr {($x1 + $x2) / 2}] $gate_y [expr {$y1 + 0.5}] 0.3
-set sinks_left [lindex [shape M4a poly 0] 0]
-set sinks_right [lindex [shapes_of M4b poly] end 2]
-hwire m1 $gate_y $sinks_left $sinks_right 0.36
+lassign [gate_line $sinks_y M4a M4b] gate_y sinks_left sinks_right
 
 finish
 
 # SUPPLIES AND PORTS
 set left [expr {min(-$span / 2, $sinks_left) - 2.0}]
 set right [expr {max($span / 2, $sinks_right) + 2.0}]
-rect psd [expr {$left + 0.4}] [expr {$ground_y - 0.35}] [expr {$right - 0.4}] [expr {$ground_y + 0.35}]
-rect psc [expr {$left + 0.5}] [expr {$ground_y - 0.25}] [expr {$right - 0.5}] [expr {$ground_y + 0.25}]
-rect m2 $left [expr {$ground_y - 1.0}] $right $ground_top
-for {set x [expr {$left + 1.0}]} {$x < $right - 1.0} {set x [expr {$x + 2.0}]} {
-    via $x [expr {$ground_y - 0.5}] 1 2
-}
-pin gnd m1 $left [expr {$ground_y - 1.0}] $right $ground_top
+ground_strap $left $right $ground_y $ground_top
 set top [lindex [shape R4_0 m1 1] 3]
 set vcc_y [expr {$top + 1.5}]
 foreach name [list R4_0 R5_$last_load] {

@@ -51,16 +51,7 @@ quad kakora_tia_qin $nx_in 5.3 $row {inp c1 tail} {inn c2 tail}
 
 # FOLLOWERS AND PULL-UPS
 # The pull-ups M5 and M6 stand outside the followers, each in its own well with a tie over it.
-set offset [expr {($nx_out - 1) * 0.925}]
-set pair_x [expr {6.0 + $offset}]
-set pair_y [expr {1.5 * $row}]
-place Q3 kakora_tia_qout [expr {-$pair_x - $offset}] $pair_y
-place Q4 kakora_tia_qout [expr {$pair_x - $offset}] $pair_y
-foreach {name base emitter} {Q3 c1 outn  Q4 c2 outp} {
-    npn_to_track $name base $base
-    npn_to_track $name collector vcc
-    npn_to_track $name emitter $emitter
-}
+lassign [pair kakora_tia_qout $nx_out $row {c1 vcc outn} {c2 vcc outp}] offset pair_x pair_y
 set y [expr {$pair_y + 4.5}]
 foreach net {c1 c2 outn outp inn pdb} {
     set line_y($net) $y
@@ -201,13 +192,7 @@ foreach {name net} {M3 outn M4 outp} {
     set y [expr {$y + 0.8}]
 }
 
-# The reference diode's drain joins the gate line
-set gate_y [expr {$sinks_y - 0.44}]
-lassign [lindex [shapes_of M1 m1] 1] x1 y1 x2 y2
-vwire m1 [expr {($x1 + $x2) / 2}] $gate_y [expr {$y1 + 0.5}] 0.3
-set sinks_left [lindex [shape M1 poly 0] 0]
-set sinks_right [lindex [shapes_of M4 poly] end 2]
-hwire m1 $gate_y $sinks_left $sinks_right 0.36
+lassign [gate_line $sinks_y M1 M4] gate_y sinks_left sinks_right
 
 # CB
 # The units in two rows right of the core. One metal5 plate under them all is ground; the top
@@ -248,13 +233,7 @@ finish
 # SUPPLIES AND PORTS
 set left [expr {min([lindex [shapes_of M5 m1] 0 0], $sinks_left) - 3.0}]
 set right [expr {$cb_right + 2.0}]
-rect psd [expr {$left + 0.4}] [expr {$ground_y - 0.35}] [expr {$right - 0.4}] [expr {$ground_y + 0.35}]
-rect psc [expr {$left + 0.5}] [expr {$ground_y - 0.25}] [expr {$right - 0.5}] [expr {$ground_y + 0.25}]
-rect m2 $left [expr {$ground_y - 1.0}] $right $ground_top
-for {set x [expr {$left + 1.0}]} {$x < $right - 1.0} {set x [expr {$x + 2.0}]} {
-    via $x [expr {$ground_y - 0.5}] 1 2
-}
-pin gnd m1 $left [expr {$ground_y - 1.0}] $right $ground_top
+ground_strap $left $right $ground_y $ground_top
 foreach name [list R1_0 R2_$last_load] {
     lassign [shape $name m1 1] x1 y1 x2 y2
     rect m1 $x1 $y1 $x2 $vcc_y
