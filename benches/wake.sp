@@ -11,11 +11,12 @@ iphoto 0 pd dc {iin}
 cpd pd 0 19f
 
 * CLOCK, RESET AND WAKE
-* 50 ps edges through 50 ohm, about 20 fF at each pin. wake is requested 0.2 ns after the clock edge at 205 ns.
+* 50 ps edges through 50 ohm, about 20 fF at each pin. Reset is released at 12 ns, clear of the clock
+* edges at 5 and 15 ns. wake is requested 0.2 ns after the clock edge at 205 ns.
 vclk clk_src 0 pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
 rclk clk_src clk 50
 cclk clk 0 20f
-vrst rst_src 0 pwl(0 0 15n 0 15.05n {vddd})
+vrst rst_src 0 pwl(0 0 12n 0 12.05n {vddd})
 rrst rst_src rst_n 50
 crst rst_n 0 20f
 vwake wake_src 0 pwl(0 0 205.2n 0 205.25n {vddd})

@@ -34,16 +34,20 @@ module kakora_seq #(
 
   state_t           state, state_next;
   logic [WIDTH-1:0] count, count_next;
-  logic             wake_meta, wake_sync;
+  logic             wake_meta, wake_sync, wake_held;
 
   // WAKE SYNCHRONISER
+  // wake_held is wake_sync one cycle later. A wake pulse shorter than a cycle reaches wake_sync
+  // for one cycle at most, so OFF is left only when both are high.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       wake_meta <= 1'b0;
       wake_sync <= 1'b0;
+      wake_held <= 1'b0;
     end else begin
       wake_meta <= wake;
       wake_sync <= wake_meta;
+      wake_held <= wake_sync;
     end
   end
 
@@ -57,10 +61,11 @@ module kakora_seq #(
       count_next = '0;
     end else begin
       case (state)
-        OFF: begin
-          state_next = BIAS;
-          count_next = BIAS_LOAD;
-        end
+        OFF:
+          if (wake_held) begin
+            state_next = BIAS;
+            count_next = BIAS_LOAD;
+          end
         BIAS:
           if (count == '0) begin
             state_next = FAST;
