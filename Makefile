@@ -65,6 +65,47 @@ build/rtl/kakora_seq.vvp: rtl/kakora_seq.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s kakora_seq -o $@ $<
 
+# SEQUENCER BENCHES
+# The self-checking bench and the reset test run on the RTL, then on a Yosys netlist of the kit's cells
+# for each parameter set that they use. Everything is rebuilt on each call, so that a patched copy of
+# the RTL is never judged on an old build. Icarus prints a line for each edge-sensitive ifnone path of
+# the cell models, whose specify blocks it skips, so the gate-level compiles write to a log.
+SEQ_DIR ?= build/seq
+YOSYS ?= yosys
+VVP ?= vvp
+SEQ_SETS := 5_16_3 7_2_9 1_1_1
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SEQ_BENCH := tests/seq/kakora_seq_model.sv tests/seq/kakora_seq_tb.sv
+SEQ_RESET := tests/seq/kakora_seq_reset_tb.sv
+SEQ_GATES := tests/seq/kakora_seq_gates.sv $(SEQ_SETS:%=$(SEQ_DIR)/kakora_seq_%.v) \
+    $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+.PHONY: seq
+
+seq:
+	rm -rf $(SEQ_DIR); mkdir -p $(SEQ_DIR)
+	$(IVERILOG) -g2012 -Wall -s kakora_seq_tb -o $(SEQ_DIR)/bench.vvp $(SEQ_BENCH) rtl/kakora_seq.sv
+	$(IVERILOG) -g2012 -Wall -s kakora_seq_reset_tb -o $(SEQ_DIR)/reset.vvp $(SEQ_RESET) rtl/kakora_seq.sv
+	for values in $(SEQ_SETS); do \
+	    bias=$${values%%_*}; rest=$${values#*_}; fast=$${rest%_*}; hold=$${rest#*_}; \
+	    $(YOSYS) -q -l $(SEQ_DIR)/yosys_$$values.log -p "read_slang rtl/kakora_seq.sv \
+	        -G BIAS_CYCLES=$$bias -G FAST_CYCLES=$$fast -G HOLD_CYCLES=$$hold; \
+	        synth -top kakora_seq -flatten; dfflibmap -liberty $(SEQ_LIBERTY); \
+	        abc -liberty $(SEQ_LIBERTY); opt_clean -purge; rename kakora_seq kakora_seq_$$values; \
+	        write_verilog -noattr $(SEQ_DIR)/kakora_seq_$$values.v" || exit 1; \
+	done
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s kakora_seq_tb -o $(SEQ_DIR)/bench_gates.vvp \
+	    $(SEQ_BENCH) $(SEQ_GATES) > $(SEQ_DIR)/bench_gates.log 2>&1 || { cat $(SEQ_DIR)/bench_gates.log; exit 1; }
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s kakora_seq_reset_tb -o $(SEQ_DIR)/reset_gates.vvp \
+	    $(SEQ_RESET) $(SEQ_GATES) > $(SEQ_DIR)/reset_gates.log 2>&1 || { cat $(SEQ_DIR)/reset_gates.log; exit 1; }
+	@echo "seq: RTL"
+	$(VVP) -n $(SEQ_DIR)/bench.vvp
+	$(VVP) -n $(SEQ_DIR)/reset.vvp
+	@echo "seq: gate-level netlists"
+	$(VVP) -n $(SEQ_DIR)/bench_gates.vvp
+	$(VVP) -n $(SEQ_DIR)/reset_gates.vvp
+
 # Magic draws each cell on the kit's PCells. A script that stops early leaves no GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := kakora_ch kakora_tia
