@@ -1,0 +1,53 @@
+kakora model_ch: the Cherry-Hooper stage driven alone into its real load, at the code that the trim search selects
+.include $ROOT/spice/kakora_lane.spice
+.include $ROOT/benches/model_lane.spice
+
+* SUPPLIES
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+
+* PHOTODIODE, 20 uA mean
+iphoto 0 pd dc 20u
+cpd pd 0 19f
+
+* CONTROL, static levels through the driver's resistance
+.param code=2
+vlow low 0 0
+vt0 lt0 0 {vddd * (code - 2 * floor(code / 2))}
+vt1 lt1 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 lt2 0 {vddd * floor(code / 4)}
+rpd low ctl_pd 1k
+rpre low ctl_pre 1k
+rfast low ctl_fast 1k
+rt0 lt0 ctl_t0 1k
+rt1 lt1 ctl_t1 1k
+rt2 lt2 ctl_t2 1k
+
+* LANE, the Cherry-Hooper stage's input driven from a source, the TIA's output held at DC
+xlane pd outp outn ctl_pd ctl_pre ctl_fast ctl_t0 ctl_t1 ctl_t2 vcc vddd 0
++ tia_p tia_n ch_ip ch_in ch_p ch_n ch_p ch_n pa_p pa_n pa_p pa_n model_lane
+xdrive tia_p tia_n ch_ip ch_in dp dn model_drive
+vdp dp 0 dc 0 ac 0.5
+vdn dn 0 dc 0 ac 0.5 180
+
+* LOAD, 100 ohm differential and the pads
+rload outp outn 100
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* KLU breaks .noise
+.options sparse
+.control
+set wr_vecnames
+set wr_singlescale
+ac dec 40 1meg 100g
+let gain = v(ch_p) - v(ch_n)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata model_ch_ac.txt gain_re gain_im
+noise v(ch_p, ch_n) vdp dec 40 5meg 40g
+setplot previous
+let onoise = onoise_spectrum
+wrdata model_ch_noise.txt onoise
+.endc
+.end
