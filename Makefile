@@ -13,7 +13,7 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl stimulus layout pictures eye test crossed clean
+.PHONY: all venv netlist rtl stimulus layout pictures flow eye test crossed clean
 
 all: venv netlist rtl stimulus layout
 
@@ -81,6 +81,18 @@ pictures: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $* $@ --script layout/$*.tcl
+
+# Sequencer through the kit's OpenROAD flow, timed at its slow and fast corners, with the kit's DRC
+FLOW_GDS := build/flow/results/ihp-sg13g2/kakora_seq/base/6_final.gds
+
+flow: | $(VENV)/installed
+	$(PYTHON) flow/run.py --work build/flow
+
+$(FLOW_GDS): rtl/kakora_seq.sv flow/config.mk flow/kakora_seq.sdc flow/tracks.tcl flow/fastroute.tcl flow/timing.tcl flow/run.py | $(VENV)/installed
+	$(PYTHON) flow/run.py --work build/flow
+
+doc/kakora_seq_layout.png: $(FLOW_GDS) flow/picture.py
+	$(KLAYOUT_PYTHON) flow/picture.py $< $@
 
 # The whole lane at the typical corner, with the eye diagram
 eye: all
