@@ -13,7 +13,7 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl stimulus layout pictures flow eye test crossed clean
+.PHONY: all venv netlist rtl stimulus layout pictures flow eye model test crossed clean
 
 all: venv netlist rtl stimulus layout
 
@@ -138,6 +138,11 @@ doc/kakora_seq_layout.png: $(FLOW_GDS) flow/picture.py
 # The whole lane at the typical corner, with the eye diagram
 eye: all
 	signoff sim signoff/kakora.toml eye --corner tt
+
+# The model at the typical corner: its figures, and the BER curve against OMA in its run folder
+model: all
+	signoff sim signoff/kakora.toml model --corner tt --samples 0 --out build/model
+	@echo "BER against OMA: build/model/spec/model/tt/ber.txt and ber.png"
 
 # The README's test command: unit tests, then sign-off of every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

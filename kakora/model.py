@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,7 +89,9 @@ def fit_response(frequency, measured, zeros, poles, pairs=(), delay=False):
             start += [np.log(f0), np.log(q)]
         start = np.array(start + ([0.0] if delay else []))
         start[0] = np.log(abs(measured[middle] / unpack(start)(frequency[middle])))
-        result = least_squares(residual, start, method="lm", max_nfev=4000)
+        # Trial steps may run a zero or pole off to infinity
+        with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+            result = least_squares(residual, start, method="lm", max_nfev=4000)
         if best is None or result.cost < best[0]:
             best = (result.cost, unpack(result.x))
     fitted = best[1]
@@ -171,22 +174,20 @@ def ber(oma, eye_per_amp, sigma):
 
 # PATTERNS
 def prbs31_around_ones(before, after):
-    """PRBS-31 (x^31 + x^28 + 1) from before bits ahead of its run of 31 ones to after bits past that run's start.
-
-    The sequence obeys o[k + 31] = o[k] xor o[k + 3], read forward from the state of all ones and backward
-    before it, 28 bits at a time.
-    """
-    ahead = np.zeros(max(after, 31) + 31, dtype=np.int8)
-    ahead[:31] = 1
-    for k in range(0, len(ahead) - 31, 28):
-        end = min(k + 59, len(ahead))
-        ahead[k + 31:end] = ahead[k:end - 31] ^ ahead[k + 3:end - 28]
-    behind = np.zeros(before + 31, dtype=np.int8)
-    behind[before:] = ahead[:31]
-    for k in range(before, 0, -28):
-        start = max(k - 28, 0)
-        behind[start:k] = behind[start + 31:k + 31] ^ behind[start + 3:k + 3]
-    return np.concatenate([behind[:before], ahead[:after]])
+    """PRBS-31 (x^31 + x^28 + 1) from before bits ahead of its run of 31 ones to after bits past that run's start."""
+    # Step the register back from the state of all ones: the bit that left the top returns as the
+    # feedback bit less bit 27's share
+    state = 0x7FFFFFFF
+    for _ in range(before):
+        shifted = state >> 1
+        state = shifted | (((state & 1) ^ ((shifted >> 27) & 1)) << 30)
+    # Then read forward, where o[k + 31] = o[k] xor o[k + 3] gives 28 bits at a time
+    bits = np.zeros(max(before + after, 31), dtype=np.int8)
+    bits[:31] = [(state >> (30 - k)) & 1 for k in range(31)]
+    for k in range(0, len(bits) - 31, 28):
+        end = min(k + 59, len(bits))
+        bits[k + 31:end] = bits[k:end - 31] ^ bits[k + 3:end - 28]
+    return bits[: before + after]
 
 
 # THE LANE
@@ -260,7 +261,7 @@ def periodic_waveform(lane, bits, period=1 / RATE, samples=SAMPLES_PER_BIT, low=
     # Linear edges of length edge at each bit's start
     current = np.repeat(levels, samples)
     previous = np.repeat(np.roll(levels, 1), samples)
-    into = (time % period) / edge
+    into = (np.arange(count) % samples) * step / edge
     current = np.where(into < 1, previous + (current - previous) * into, current)
     frequency = np.fft.rfftfreq(count, step)
     output = np.fft.irfft(np.fft.rfft(current) * lane.transimpedance(frequency), count)
@@ -447,6 +448,26 @@ def read_parameters(path):
     return lane
 
 
+def plot_ber(curves, path):
+    """BER against OMA, one curve for each (label, [oma_ua, ber] rows)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for label, curve in curves:
+        axes.semilogy(curve[:, 0], curve[:, 1], label=label)
+    axes.axhline(TARGET_BER, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_ylim(1e-15, 1)
+    axes.set_xlabel("OMA (uA)")
+    axes.set_ylabel("bit error ratio")
+    axes.grid(alpha=0.3, which="both")
+    if len(curves) > 1:
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 BLOCK_RUNS = ("chain", "ch", "pa", "buf", "loop")
 
 
@@ -478,6 +499,7 @@ def main(argv=None):
         return 1
     write_parameters(lane, errors, folder / "model.json")
     np.savetxt(folder / "ber.txt", curve, header="oma_ua ber", comments="")
+    plot_ber([(os.environ.get("SIGNOFF_CORNER", "model"), curve)], folder / "ber.png")
     print("model blocks, fitted to their runs")
     for name in ("tia", "ch", "pa", "buf", "injection"):
         print(f"  {name}: {getattr(lane, name).describe()}")

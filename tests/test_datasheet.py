@@ -1,0 +1,37 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("datasheet", Path(__file__).resolve().parent.parent / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+def write_runs(root, bench, values, log="command.log"):
+    for corner, value in values.items():
+        folder = root / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / log).write_text(f"trim selects code 4\nbw_ghz = {value}\nnote: = not a figure\n")
+
+
+def test_figures_read_every_log_and_keep_the_last_value(tmp_path):
+    (tmp_path / "run.log").write_text("t_ready              =  4.75e-07\nwake_ns = 2.70e+02\n")
+    (tmp_path / "post.log").write_text("wake_ns = 2.80e+02\nvcb_max_v = 1.12\n")
+    found = datasheet.figures(tmp_path)
+    assert found == {"t_ready": 4.75e-07, "wake_ns": 280.0, "vcb_max_v": 1.12}
+
+
+def test_corner_values_pick_min_typical_and_max(tmp_path):
+    values = {"tt": 18.9, "ss_hot": 16.0, "ss_cold": 15.9, "ff_hot": 22.0, "ff_cold": 21.6}
+    write_runs(tmp_path, "ac", values)
+    assert datasheet.corner_values(tmp_path, "ac", "bw_ghz") == values
+
+
+def test_a_missing_corner_or_figure_fails(tmp_path):
+    write_runs(tmp_path, "ac", {"tt": 18.9, "ss_hot": 16.0, "ss_cold": 15.9, "ff_hot": 22.0})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_values(tmp_path, "ac", "bw_ghz")
+    write_runs(tmp_path, "eye", {corner: 1.0 for corner in datasheet.CORNERS})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_values(tmp_path, "eye", "eye_mv")

@@ -1,0 +1,232 @@
+import numpy as np
+import pytest
+
+from kakora import model, table
+
+
+def flat(gain=1.0):
+    return model.Response(gain)
+
+
+def simple_lane(tia, ocl_gain=0.0, tia_noise=None):
+    silent = model.Density(1e-40, 1e30, 1e31)
+    return model.Lane(tia, flat(), flat(), flat(), model.Response(-1000.0),
+                      {"normal": model.Response(-ocl_gain, poles=[1.0]), "fast": model.Response(-ocl_gain, poles=[1.0])},
+                      tia_noise or silent, {"ch": silent, "pa": silent, "buf": silent})
+
+
+# NOISE BANDWIDTH
+def test_single_pole_noise_is_the_arctangent_band():
+    white, pole = 4e-24, 1e9
+    density = lambda f: white / (1 + (f / pole) ** 2)
+    expected = np.sqrt(white * pole * (np.arctan(20e9 / pole) - np.arctan(10e6 / pole)))
+    assert model.integrated(density, 10e6, 20e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_single_pole_noise_bandwidth_is_pi_over_two_times_the_pole():
+    white, pole = 1.0, 1e6
+    rms = model.integrated(lambda f: white / (1 + (f / pole) ** 2), 1.0, 1e12, points=20000)
+    assert rms ** 2 == pytest.approx(np.pi / 2 * pole, rel=2e-3)
+
+
+def test_lane_input_noise_of_a_single_pole_tia():
+    resistance, pole, white = 2000.0, 5e9, (5e-12) ** 2
+    lane = simple_lane(model.Response(resistance, poles=[pole]), tia_noise=model.Density(white, 1e30, 1e31))
+    output = np.sqrt(white * resistance ** 2 * pole * (np.arctan(20e9 / pole) - np.arctan(10e6 / pole)))
+    gain = resistance / abs(1 + 1j * 500e6 / pole)
+    assert lane.input_noise() == pytest.approx(output / gain, rel=2e-3)
+
+
+# ERROR FUNCTION
+def test_q_function_at_ber_1e_12():
+    assert model.q_inverse(1e-12) == pytest.approx(7.0345, abs=1e-3)
+    assert model.q_function(7.0345) == pytest.approx(1e-12, rel=1e-3)
+    assert model.q_function(0.0) == pytest.approx(0.5)
+
+
+def test_ber_falls_with_oma_and_rises_with_noise():
+    low, high = model.ber([10e-6, 20e-6], 1000.0, 1e-3)
+    assert high < low
+    assert model.ber(20e-6, 1000.0, 2e-3) > model.ber(20e-6, 1000.0, 1e-3)
+    # Half the eye over sigma
+    assert model.ber(2 * 7.0345e-6, 1000.0, 1e-3) == pytest.approx(1e-12, rel=1e-2)
+
+
+# TIME RESPONSE
+def test_two_pole_pulse_follows_the_step_response():
+    first, second = 3e9, 12e9
+    lane = simple_lane(model.Response(1.0, poles=[first, second]))
+    period, samples = 40e-12, 16
+    pulse = lane.pulse(period=period, samples=samples, length=1 << 14, edge=1e-15)
+    w1, w2 = 2 * np.pi * first, 2 * np.pi * second
+
+    def step(t):
+        t = np.maximum(t, 0)
+        return 1 - (w2 * np.exp(-w1 * t) - w1 * np.exp(-w2 * t)) / (w2 - w1)
+
+    time = np.arange(400) * period / samples
+    expected = step(time) - step(time - period)
+    assert np.max(np.abs(pulse[:400] - expected)) < 0.01
+    # Its peak lands after the bit's middle and below the final value of a long bit
+    assert 0.4 < pulse.max() < 1.0
+
+
+def test_pulse_sign_follows_the_gain():
+    lane = simple_lane(model.Response(-500.0, poles=[10e9]))
+    assert lane.pulse(length=1 << 12).min() < -100
+
+
+def test_periodic_waveform_of_a_wide_band_lane_is_the_pattern():
+    lane = simple_lane(model.Response(1000.0, poles=[300e9]))
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1])
+    time, output = model.periodic_waveform(lane, bits, samples=16)
+    middles = output[8::16]
+    assert np.allclose(middles, np.where(bits > 0, 40e-3, 0.0), atol=0.4e-3)
+
+
+# LOOP
+def test_integrator_loop_crosses_at_its_unity_gain_frequency():
+    # injection -1000 ohm, flat stages, and -K/s: loop gain 1000 K / s
+    unity = 2e5
+    k = unity / 1000  # -k / (1 + s / 2 pi) is -k / jf well above 1 Hz
+    lane = simple_lane(model.Response(1000.0), ocl_gain=k)
+    frequency, margin = lane.crossover("normal")
+    assert frequency == pytest.approx(unity, rel=1e-3)
+    assert margin == pytest.approx(90, abs=0.5)
+
+
+def test_closed_loop_takes_out_dc():
+    lane = simple_lane(model.Response(1000.0), ocl_gain=2 * np.pi * 1e5 / 1000)
+    assert abs(lane.transimpedance(10.0)) < 1
+    assert abs(lane.transimpedance(1e9)) == pytest.approx(1000, rel=1e-3)
+
+
+def test_no_crossover_fails():
+    lane = simple_lane(model.Response(1000.0), ocl_gain=1e-12)
+    with pytest.raises(model.ModelError):
+        lane.crossover("fast")
+
+
+# FITS
+def test_fit_recovers_a_known_response():
+    frequency = np.logspace(6, 10.7, 150)
+    truth = model.Response(-900.0, zeros=[25e6], poles=[45e6, 30e9], pairs=[(20e9, 0.85)], delay=0.3e-12)
+    fitted, error = model.fit_response(frequency, truth(frequency), zeros=[30e6], poles=[60e6, 60e9],
+                                       pairs=[(25e9, 0.7)], delay=True)
+    assert error < 0.01
+    assert fitted.gain == pytest.approx(-900, rel=1e-3)
+    assert fitted.poles[0] == pytest.approx(45e6, rel=1e-2)
+
+
+def test_fit_of_an_integrator_keeps_its_sign():
+    frequency = np.logspace(3, 6.5, 80)
+    truth = model.Response(-2.0, poles=[30.0, 8e5])
+    fitted, error = model.fit_response(frequency, truth(frequency), zeros=[], poles=[10.0, 1e6])
+    assert error < 0.01
+    assert fitted.gain < 0
+
+
+def test_fit_of_a_rising_and_a_falling_density():
+    frequency = np.logspace(6.7, 10.6, 120)
+    for truth in (model.Density(4e-18, 2e10, 1e13), model.Density(8e-18, 1e12, 1e10)):
+        fitted, error = model.fit_density(frequency, truth(frequency))
+        assert error < 0.01
+        assert model.integrated(fitted, 10e6, 20e9) == pytest.approx(model.integrated(truth, 10e6, 20e9), rel=1e-3)
+
+
+def test_fit_of_a_density_with_a_band():
+    frequency = np.logspace(6.7, 10.6, 120)
+    truth = model.Density(25e-24, 1.2e10, 1e15, 4e-22, 1.5e7, 9e7)
+    fitted, error = model.fit_density(frequency, truth(frequency), band=True)
+    assert error < 0.02
+
+
+def test_fits_refuse_garbled_responses():
+    frequency = np.logspace(6, 10, 50)
+    with pytest.raises(model.ModelError):
+        model.fit_response(frequency, np.full(50, np.nan), zeros=[], poles=[1e9])
+    with pytest.raises(model.ModelError):
+        model.fit_density(frequency, -np.ones(50))
+
+
+# PATTERNS
+def lfsr(count, state):
+    bits = []
+    for _ in range(count):
+        top = (state >> 30) & 1
+        bits.append(top)
+        state = ((state << 1) | (top ^ ((state >> 27) & 1))) & 0x7FFFFFFF
+    return np.array(bits)
+
+
+def test_prbs31_window_matches_the_shift_register():
+    before, after = 500, 700
+    bits = model.prbs31_around_ones(before, after)
+    assert len(bits) == before + after
+    assert np.all(bits[before:before + 31] == 1) and bits[before - 1] == 0 and bits[before + 31] == 0
+    state = int("".join(str(bit) for bit in bits[:31]), 2)
+    assert np.array_equal(lfsr(before + after, state), bits)
+
+
+def test_sampled_eye_of_a_clean_channel_with_delay():
+    bits = model.prbs31_around_ones(200, 300)
+    cursors = np.zeros((4, 64))
+    cursors[:, 2] = [0.2, 1.0, 0.6, 0.1]  # the data arrive two bits late, best at phase 1
+    cursors[:, 3] = 0.05
+    height, (delay, phase), levels = model.sampled_eye(bits, cursors, mean=0.5)
+    assert (delay, phase) == (2, 1)
+    assert height == pytest.approx(1.0 - 0.05, abs=1e-9)
+
+
+def test_run_drop_reads_the_third_bit_against_the_last():
+    bits = np.array([0] * 5 + [1] * 31 + [0] * 5)
+    levels = np.where(bits > 0, 1.0, -1.0)
+    levels[5 + 2] = 1.2
+    assert model.run_drop(levels, bits) == pytest.approx(20 * np.log10(1.2), rel=1e-9)
+    levels[5 + 2], levels[5 + 30] = 1.0, 1.2
+    assert model.run_drop(levels, bits) == pytest.approx(-20 * np.log10(1.2), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.run_drop(levels[:20], bits[:20])
+
+
+# BLOCK RUNS
+def write_complex(path, names, frequency, values):
+    rows = [" frequency " + " ".join(f"{name}_re {name}_im" for name in names)]
+    for index, point in enumerate(frequency):
+        rows.append(f" {point:.8e} " + " ".join(f"{values[name][index].real:.8e} {values[name][index].imag:.8e}" for name in names))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_missing_block_run_fails(tmp_path):
+    with pytest.raises(table.WaveformError):
+        model.fit_lane(tmp_path)
+
+
+def test_garbled_block_run_fails(tmp_path):
+    frequency = np.logspace(6, 11, 40)
+    write_complex(tmp_path / "model_tia_ac.txt", ["tia"], frequency, {"tia": 900 / (1 + 1j * frequency / 2e10)})
+    lines = (tmp_path / "model_tia_ac.txt").read_text().split("\n")
+    lines[10] = lines[10].replace("e+", "x+", 1)
+    (tmp_path / "model_tia_ac.txt").write_text("\n".join(lines))
+    with pytest.raises(table.WaveformError):
+        model.fit_lane(tmp_path)
+
+
+def test_block_run_without_its_columns_fails(tmp_path):
+    frequency = np.logspace(6, 11, 40)
+    write_complex(tmp_path / "model_tia_ac.txt", ["gain"], frequency, {"gain": 900 / (1 + 1j * frequency / 2e10)})
+    with pytest.raises(model.ModelError):
+        model.fit_lane(tmp_path)
+
+
+def test_parameters_round_trip(tmp_path):
+    lane = simple_lane(model.Response(1000.0, zeros=[3e7], poles=[5e7, 3e10], pairs=[(2e10, 0.8)], delay=1e-12),
+                       ocl_gain=1.0, tia_noise=model.Density(2.5e-23, 1e10, 1e15, 4e-22, 1.5e7, 9e7))
+    path = tmp_path / "model.json"
+    model.write_parameters(lane, {"tia_db": 0.1}, path)
+    again = model.read_parameters(path)
+    frequency = np.logspace(3, 10.5, 30)
+    assert np.allclose(again.transimpedance(frequency), lane.transimpedance(frequency))
+    path.write_text(path.read_text().replace('"gain"', '"gian"', 1))
+    with pytest.raises(model.ModelError):
+        model.read_parameters(path)
