@@ -13,7 +13,7 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl stimulus layout pictures flow eye model test crossed clean
+.PHONY: all venv netlist rtl stimulus layout pictures flow eye model datasheet test crossed clean
 
 all: venv netlist rtl stimulus layout
 
@@ -143,6 +143,12 @@ eye: all
 model: all
 	signoff sim signoff/kakora.toml model --corner tt --samples 0 --out build/model
 	@echo "BER against OMA: build/model/spec/model/tt/ber.txt and ber.png"
+
+# The datasheet's plots and its characteristics table, from the run folders that `make test` leaves
+DATASHEET_RUNS ?= build/signoff/kakora
+
+datasheet: | $(VENV)/installed
+	$(PYTHON) doc/datasheet.py $(DATASHEET_RUNS) --out doc
 
 # The README's test command: unit tests, then sign-off of every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

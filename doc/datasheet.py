@@ -46,6 +46,15 @@ CHARACTERISTICS = [
     ("Model sensitivity, OMA at BER 1e-12", "model", "sensitivity_ua", "uA", 1, "model"),
 ]
 
+# Label, bench, figure, unit; the sequencer's benches run once and time their own corners
+SEQUENCER = [
+    ("Failed checks of the self-checking testbench, RTL and gates", "seq", "failures", ""),
+    ("Unknown outputs after reset, RTL and gates", "seq", "reset_unknowns", ""),
+    ("Worst setup slack, slow corner, 5% derate", "flow", "setup_slack_ns", "ns"),
+    ("Worst hold slack, fast corner, 5% derate", "flow", "hold_slack_ns", "ns"),
+    ("Routing, antenna and DRC violations", "flow", "route_violations", ""),
+]
+
 
 class DatasheetError(Exception):
     """A run folder or figure that the datasheet needs is missing or garbled."""
@@ -86,6 +95,13 @@ def characteristics(runs, commit):
         values = corner_values(runs, bench, name)
         text = [f"{value:.{decimals}f}" for value in (min(values.values()), values["tt"], max(values.values()))]
         rows += [f"   * - {label}", *[f"     - {item}" for item in text], f"     - {unit}", f"     - {bench}", f"     - {source}"]
+    rows += ["", "The sequencer, from the same run:", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Value", "     - Unit", "     - Bench"]
+    for label, bench, name, unit in SEQUENCER:
+        found = figures(Path(runs) / "spec" / bench / "tt")
+        if name not in found:
+            raise DatasheetError(f"{bench} printed no {name}")
+        rows += [f"   * - {label}", f"     - {found[name]:g}", f"     - {unit}", f"     - {bench}"]
     return "\n".join(rows) + "\n"
 
 

@@ -162,13 +162,15 @@ covered by a bench or row.
    * - 17
      - Every leaf schematic was a grid of symbols joined by labels.
      - can't be reviewed
-     - kakora_tia and kakora_ch are drawn with wires, signal left to right. The other five follow.
+     - Every leaf cell is drawn with wires, signal left to right.
      - netlists compared device for device before and after the redraw
    * - 18
      - A 1 ns wake glitch across a clock edge gives one cycle of pd low with pre and fast high.
      - a boosted burst from a glitch
-     - Not fixed yet: the sequencer's testbench comes with its own work.
-     - listed in signoff/pending (seq_testbench)
+     - The sequencer leaves OFF only after the synchronised wake has been high for two cycles in
+       a row, and the wake bench releases its reset at 12 ns, between clock edges. The wake-up
+       lasts one cycle longer (280.15 ns at tt, from the wake bench).
+     - row seq_bench (glitches of 1 to 9.9 ns across an edge, wake high for one and two cycles)
    * - 19
      - A TIA gain of 3 needs a full load drop of 0.45 V or more, against the old 0.23 V rule for
        follower-fed pairs.
@@ -195,4 +197,4 @@ covered by a bench or row.
      - a fault that can't be caught
      - The model-moving fault sits in the offset loop, which stays schematic: the integrating
        capacitor entered ten times too large.
-     - row loop_fc_fast, fault integrator_cap_10x
+     - rows loop_fc_fast and model_fc_fast, faults integrator_cap_10x and integrator_cap_10x_model

@@ -1,0 +1,312 @@
+=====================================
+kakora 25 Gb/s optical receive front end
+=====================================
+
+kakora is the receive front end of one lane of a 25 Gb/s NRZ optical link in IHP SG13G2. It takes
+the current of a germanium photodiode on a face-to-face bonded photonic die and drives a 100 ohm
+differential load. It powers down between bursts, and a wake-up sequencer brings it back to a
+settled output offset in a fixed number of clock cycles.
+
+.. image:: datasheet_blocks.png
+
+The input stage is a fully differential shunt-feedback TIA on an npn13G2 pair. The photodiode drives
+one base, and a 5.9 pF cap_cmim (CB) AC-grounds the other, so the differential transimpedance is
+close to 2RF (RF = 1.06 kohm) at the bandwidth of one half-circuit. A Cherry-Hooper stage, a
+post-amplifier whose capacitive peaking is set by a 3-bit trim, and a 50 ohm back-terminated buffer
+follow. A type-1 offset loop senses the output through an RC low-pass and an OTA, and injects
+current at the TIA's AC-grounded input, so the loop also cancels the photocurrent's mean. A bias
+block with a delta-VBE reference on rsil feeds every stage, so gain and load drops track the rsil
+loads. Six level shifters carry the vddd control levels to vcc.
+
+Features
+========
+
+- 76.4 to 79.3 dBohm midband transimpedance and 15.9 GHz or more of bandwidth at the selected trim
+  code, over the corners below
+- about 1 uA rms input-referred noise from 10 MHz to 20 GHz
+- power-down current well below a microampere, and wake to ready in 28 clock cycles of 100 MHz
+- offset loop in two modes, fast for settling and slow for data, with 0 to 50 uA of mean photocurrent
+- drawn TIA and Cherry-Hooper cells (common-centroid input quad, interleaved feedback resistors),
+  and a routed sequencer
+
+Pins
+====
+
+The lane (``kakora_lane``) and its sequencer (``kakora_seq``) are delivered as two cells. The
+sequencer's pd, pre and fast drive the lane's inputs of the same names through standard-cell
+buffers on vddd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cell
+     - Direction
+     - Description
+   * - in
+     - kakora_lane
+     - input
+     - photocurrent, flowing into the pin; the photodiode's anode side
+   * - outp, outn
+     - kakora_lane
+     - output
+     - differential output, 50 ohm back-terminated on each side, DC coupled
+   * - pd
+     - kakora_lane
+     - input, vddd
+     - power-down, active high
+   * - pre
+     - kakora_lane
+     - input, vddd
+     - precharge of CB and hold of the offset integrator, active high
+   * - fast
+     - kakora_lane
+     - input, vddd
+     - fast-settle mode of the offset loop, active high
+   * - trim0, trim1, trim2
+     - kakora_lane
+     - input, vddd
+     - peaking code, trim0 the least significant bit; static
+   * - vcc
+     - kakora_lane
+     - supply
+     - 2.5 V analog supply
+   * - vddd
+     - both
+     - supply
+     - 1.2 V logic supply of the sequencer and the level shifters' inputs
+   * - gnd
+     - both
+     - ground
+     -
+   * - clk
+     - kakora_seq
+     - input
+     - 100 MHz clock
+   * - rst_n
+     - kakora_seq
+     - input
+     - asynchronous reset, active low; forces the power-down outputs at once
+   * - wake
+     - kakora_seq
+     - input, asynchronous
+     - wake request, high for as long as the lane is to be on
+   * - ready
+     - kakora_seq
+     - output
+     - the lane is settled and its offset loop is in the slow mode
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vcc
+     - 2.375
+     - 2.5
+     - 2.625
+     - V
+   * - vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Photodiode capacitance, junction and 3-D interconnect
+     -
+     - 19
+     -
+     - fF
+   * - Mean photocurrent
+     - 0
+     - 20
+     - 50
+     - uA
+   * - Data current, peak to peak
+     -
+     - 40
+     -
+     - uA
+   * - Load, differential, with 100 fF from each output to ground
+     -
+     - 100
+     -
+     - ohm
+   * - Sequencer clock
+     -
+     - 100
+     -
+     - MHz
+
+The corners below are tt (typical, 2.5 V, 27 C), ss_hot and ss_cold (slow transistors and
+worst-case rsil, cap_cmim and HBT, 2.375 V, 85 C and -20 C), and ff_hot and ff_cold (fast transistors
+and best-case passives, 2.625 V, 85 C and -20 C). ``make crossed`` runs the crossings of supply,
+temperature, transistors and passives that these leave out; doc/crossed.rst records its results.
+
+Electrical characteristics
+==========================
+
+Every figure in the table comes from one ``signoff run`` of the lane's configuration at the five
+corners, named in the table's first line. The lane runs with every analog block as transistors: the
+TIA and Cherry-Hooper stage extracted from their layouts (capacitance only), the other five cells as
+schematics with estimated wire loads. Rows marked model come from the model below, fitted to block
+runs at the same corner. Min and max are over the five corners; typ is tt. The trim rows are the
+code that the trim procedure selected at each corner.
+
+.. include:: datasheet_table.rst
+
+The same run judges every row of the specification; its verdict and the items still open are in
+the README.
+
+Frequency response
+------------------
+
+The transimpedance at the selected code, from the ac bench at each corner. The step near 30 to
+50 MHz is CB's shelf: below it, the unused input is no longer AC-grounded and the transimpedance
+falls by about 4 dB. The offset loop takes out the response below its crossover (about 200 kHz).
+
+.. image:: datasheet_response.png
+
+Eye
+---
+
+The eye bench runs the lane with a 25 Gb/s PRBS-7 current of 40 uA peak to peak, 10 ps edges, on
+its mean of 20.16 uA, and reads the eye over the two pattern periods after a first one. The left
+eye is at tt, the right one at the corner with the smallest eye.
+
+.. image:: datasheet_eye.png
+
+Noise
+-----
+
+The input-referred noise density, the output noise from .noise over the transimpedance, at each
+corner. The bump near 40 MHz is CB's node; above 5 GHz the input capacitance's share rises.
+ngspice's devices are silent in a transient, so the eye is noiseless, and the bit error ratio below
+combines the eye with this noise through the model.
+
+.. image:: datasheet_noise.png
+
+Model and sensitivity
+=====================
+
+kakora/model.py describes the lane by its equations: each stage as gain, zeros, poles and a delay,
+fitted to a run of that stage alone into its real load; the TIA with its CB shelf and each stage
+with the shelf of npn13G2's self-heating near 30 MHz; the input-referred noise density of each stage;
+and the offset loop as the TIA's transimpedance from inj times the forward stages times the loop
+block's transadmittance, in each mode. The model bench (benches/model_*.sp) runs the trim search,
+the block runs, the lane's .noise and the transistor eye at the selected code, fits the model and
+prints its figures at each corner.
+
+The model's integrated input noise agrees with the lane's .noise within the table's error, and its
+PRBS-7 eye with the transistor eye within a few millivolts. It then gives what a transistor run
+can't afford: the eye and the level drop over a PRBS-31 run (a million bits around the pattern's
+run of 31 ones, with the loop's tail in the pulse response), and the bit error ratio against the
+optical modulation amplitude, BER = Q(eye / (2 sigma)), where the eye is the PRBS-31 eye per unit
+OMA and sigma the output noise from 10 MHz to 20 GHz. The sensitivity is the OMA at BER 1e-12.
+
+.. image:: datasheet_ber.png
+
+The level drop over the PRBS-31 run of 31 ones, 1.3 to 1.6 dB in the model, is larger than the
+droop bench's 31 identical bits after a balanced preamble (at most 0.94 dB), because the run follows
+a stretch of data with more zeros than ones, and the shelves of CB and of self-heating hold that
+history.
+
+Wake-up
+=======
+
+kakora_seq synchronises wake with two flops and leaves OFF only after the synchronised request has
+been high for two cycles in a row, so a pulse shorter than a cycle never wakes the lane. pd falls on
+the fourth rising clock edge after wake rises, and ready rises 28 cycles after the wake request
+(280 ns at 100 MHz). Dropping wake returns to OFF from any state, pd rising on the third edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cycles
+     - pd
+     - pre
+     - fast
+     - ready
+   * - OFF
+     - until wake
+     - 1
+     - 0
+     - 0
+     - 0
+   * - BIAS
+     - BIAS_CYCLES (5)
+     - 0
+     - 1
+     - 1
+     - 0
+   * - FAST
+     - FAST_CYCLES (16)
+     - 0
+     - 0
+     - 1
+     - 0
+   * - HOLD
+     - HOLD_CYCLES (3)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - READY
+     - until wake drops
+     - 0
+     - 0
+     - 0
+     - 1
+
+During BIAS the bias block boosts its outputs and pre closes a switch that precharges CB, so the
+TIA never switches fully. FAST holds the loop at a crossover of 4.5 to 21 MHz (at 0 to 50 uA over
+the corners) for 160 ns; HOLD lets the loop settle in the slow mode before ready. The waveform is
+the wake bench at tt with 20 uA of mean photocurrent, from the request through ready:
+
+.. image:: datasheet_wake.png
+
+The sequencer is synthesised and routed by the kit's OpenROAD flow (flow/run.py) on sg13g2 standard
+cells with a 100 MHz clock; its slacks at the slow and fast corners with a 5% derate are rows of the
+table above's run. The flow's LVS step fails as installed, so it is not run.
+
+.. image:: kakora_seq_layout.png
+
+Trim
+====
+
+The peaking code sets the post-amplifier's capacitive degeneration. kakora/trim.py simulates the
+lane's step response (a 2 uA step on the 20 uA mean) at each of the eight codes at the corner's
+process, 2.5 V and 27 C, and selects the fastest code whose overshoot is at most 10%. The ac, noise,
+eye and model benches run it before their own decks. A user runs it on a set of models and cells
+as the benches do::
+
+    python3 -m kakora.trim benches/ac.sp --header HEADER.spice --netlist CELLS.spice --folder RUN --temp 27
+
+It prints each code's rise time and overshoot and the code selected, then runs the template at that
+code. It selected code 4 at every locked corner, so a part is set to code 4; the trim pins are
+static levels on vddd.
+
+Layout
+======
+
+The TIA (9,919 um2) and the Cherry-Hooper stage (4,772 um2) are drawn by Magic scripts in layout/,
+with a common-centroid quad for each input pair, interleaved feedback resistors and CB as an array
+of cap_cmim units. Each has zero DRC errors and an LVS match in its own configuration.
+
+.. image:: kakora_tia_layout.png
+
+.. image:: kakora_ch_layout.png
+
+The plots and the characteristics table are made by ``make datasheet`` (doc/datasheet.py) from the
+run folders that ``make test`` leaves in build/signoff/kakora.
