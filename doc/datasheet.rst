@@ -171,9 +171,10 @@ the README.
 Frequency response
 ------------------
 
-The transimpedance at the selected code, from the ac bench at each corner. The step near 30 to
-50 MHz is CB's shelf: below it, the unused input is no longer AC-grounded and the transimpedance
-falls by about 4 dB. The offset loop takes out the response below its crossover (about 200 kHz).
+The transimpedance at the selected code, from the ac bench at each corner. Below about 50 MHz the
+transimpedance falls by about 6 dB: CB's shelf, where the unused input is no longer AC-grounded,
+and the shelves of the stages' self-heating. The sweep starts at 1 MHz, above the offset loop's
+crossover (about 200 kHz), below which the loop takes out the response.
 
 .. image:: datasheet_response.png
 
@@ -277,8 +278,8 @@ the wake bench at tt with 20 uA of mean photocurrent, from the request through r
 .. image:: datasheet_wake.png
 
 The sequencer is synthesised and routed by the kit's OpenROAD flow (flow/run.py) on sg13g2 standard
-cells with a 100 MHz clock; its slacks at the slow and fast corners with a 5% derate are rows of the
-table above's run. The flow's LVS step fails as installed, so it is not run.
+cells with a 100 MHz clock; its slacks at the slow and fast corners with a 5% derate are in the
+sequencer's table above. The flow's LVS step fails as installed, so it is not run.
 
 .. image:: kakora_seq_layout.png
 

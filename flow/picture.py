@@ -1,23 +1,16 @@
 import argparse
-import os
-import struct
-import zlib
+import sys
+from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from picture import new_view, render  # noqa: E402
 
 CELL = "kakora_seq"
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)}
 PIN_TEXT = 25
 CAPTION = (255, 0)
-
-
-def with_text(png, key, text):
-    """The PNG with a tEXt chunk after its header."""
-    body = key.encode() + b"\0" + text.encode()
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
-    end = 8 + 8 + 13 + 4
-    return png[:end] + chunk + png[end:]
 
 
 def label(name, x, y, size, halign, valign):
@@ -34,11 +27,7 @@ def main():
     parser.add_argument("--width", type=int, default=700)
     arguments = parser.parse_args()
 
-    view = lay.LayoutView()
-    for key, value in {"background-color": "#ffffff", "grid-visible": "false", "text-visible": "true",
-                       "text-font": "0", "apply-text-trans": "true", "text-lazy-rendering": "false",
-                       "text-color": "#000000"}.items():
-        view.set_config(key, value)
+    view = new_view()
     view.load_layout(arguments.gds, True)
     layout = view.cellview(0).layout()
     cell = layout.cell(CELL)
@@ -69,18 +58,7 @@ def main():
             caption.insert(label(name, spot.x, spot.y, size, db.HAlign.HAlignCenter,
                                  db.VAlign.VAlignTop if spot.y > box.center().y else db.VAlign.VAlignBottom))
 
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    view.add_missing_layers()
-    for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN | {CAPTION}
-    view.select_cell(cell.cell_index(), 0)
-    view.max_hier()
-    frame = box.enlarged(1.0, 1.0) + db.DBox(box.left, box.bottom - 2.5 * size, box.left, box.bottom)
-    view.zoom_box(frame)
-    height = round(arguments.width * frame.height() / frame.width())
-    pixels = view.get_pixels_with_options(arguments.width, height)
-    with open(arguments.png, "wb") as file:
-        file.write(with_text(pixels.to_png_data(), "Comment", f"Made by flow/picture.py from {arguments.gds}"))
-
+    render(view, cell, box, size, SHOWN | {CAPTION}, arguments.width, arguments.png,
+           f"Made by flow/picture.py from {arguments.gds}")
 
 main()

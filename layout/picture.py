@@ -19,6 +19,31 @@ def with_text(png, key, text):
     return png[:end] + chunk + png[end:]
 
 
+def new_view():
+    view = lay.LayoutView()
+    for key, value in {"background-color": "#ffffff", "grid-visible": "false", "text-visible": "true",
+                       "text-font": "0", "apply-text-trans": "true", "text-lazy-rendering": "false",
+                       "text-color": "#000000"}.items():
+        view.set_config(key, value)
+    return view
+
+
+def render(view, cell, box, size, shown, width, path, note):
+    """The cell's box with a caption strip under it, in the kit's colours, to a PNG that carries note."""
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.add_missing_layers()
+    for layer in view.each_layer():
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
+    view.select_cell(cell.cell_index(), 0)
+    view.max_hier()
+    frame = box.enlarged(1.0, 1.0) + db.DBox(box.left, box.bottom - 2.5 * size, box.left, box.bottom)
+    view.zoom_box(frame)
+    height = round(width * frame.height() / frame.width())
+    pixels = view.get_pixels_with_options(width, height)
+    with open(path, "wb") as file:
+        file.write(with_text(pixels.to_png_data(), "Comment", note))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw a layout to a PNG with the kit's layer colours and a caption.")
     parser.add_argument("gds")
@@ -28,11 +53,7 @@ def main():
     parser.add_argument("--script", default="", help="the script that drew the layout, for the caption")
     arguments = parser.parse_args()
 
-    view = lay.LayoutView()
-    for key, value in {"background-color": "#ffffff", "grid-visible": "false", "text-visible": "true",
-                       "text-font": "0", "apply-text-trans": "true", "text-lazy-rendering": "false",
-                       "text-color": "#000000"}.items():
-        view.set_config(key, value)
+    view = new_view()
     view.load_layout(arguments.gds, True)
     layout = view.cellview(0).layout()
     cell = layout.cell(arguments.cell)
@@ -45,18 +66,8 @@ def main():
     size = box.width() / len(words) * 1.25
     cell.shapes(layout.layer(*CAPTION)).insert(db.DText(words, db.DTrans(box.left, box.bottom - 1.6 * size), size, -1))
 
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    view.add_missing_layers()
-    for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN | {CAPTION}
-    view.select_cell(cell.cell_index(), 0)
-    view.max_hier()
-    frame = box.enlarged(1.0, 1.0) + db.DBox(box.left, box.bottom - 2.5 * size, box.left, box.bottom)
-    view.zoom_box(frame)
-    height = round(arguments.width * frame.height() / frame.width())
-    pixels = view.get_pixels_with_options(arguments.width, height)
-    with open(arguments.png, "wb") as file:
-        file.write(with_text(pixels.to_png_data(), "Comment", f"Made by layout/picture.py from {arguments.gds}"))
+    render(view, cell, box, size, SHOWN | {CAPTION}, arguments.width, arguments.png,
+           f"Made by layout/picture.py from {arguments.gds}")
 
-
-main()
+if __name__ == "__main__":
+    main()
