@@ -183,3 +183,34 @@ The clamp XMCL is a start-up path
    on its own, slowly: with the start-up device dead the core starts in 300 to 400 ns through
    XMCL. The start bench therefore times the bias from a pd release (row bias_wake), where the
    dead start-up device shows.
+
+Model and sequencer
+-------------------
+
+A wake glitch across a clock edge burst the lane awake
+   A 1 ns wake request across a clock edge gave one 10 ns cycle of pd low with pre and fast high,
+   a boosted burst with no wake-up behind it. The synchroniser passed one sample, and OFF was left
+   on it. The sequencer now leaves OFF only after the synchronised wake has been high for two
+   cycles in a row, so wake-up lasts one cycle longer (280.15 ns at tt in the wake bench), and the
+   wake bench releases its reset at 12 ns, between clock edges, where it used to race the edge at
+   15 ns. The sequencer's testbench checks glitches of 1 to 9.9 ns each way across an edge.
+
+Seven lane copies in one deck took a minute for each operating point
+   The model's block runs first sat in one deck with seven copies of the lane. ngspice solved the
+   operating point again for each of the seven analyses, and with seven copies each solution fell
+   to gmin stepping and took 24 to 62 s, about 220 s in all at tt. One deck for each block (the
+   whole lane, each stage alone, the loop opened) solves each operating point in 1 to 2 s, and all
+   block runs together take about 40 s.
+
+Self-heating acts differently in .ac and in a transient (open)
+   The model's level drop over the PRBS-31 run of 31 ones is 1.3 to 1.6 dB, against at most 0.94 dB
+   in the droop bench, which is a transient. The difference is not the model's fit: a step response
+   computed from the lane's own .ac (model_chain at tt, code 4) gives 1.43 dB from the third bit to
+   the 31st, the fitted model 1.46 dB, and the droop deck with a 2 uA step on the transistors
+   0.92 dB. With self-heating switched off (selft=0 on every npn13G2 instance, in a copy of the
+   cells), the .ac gives 1.08 dB and the transient 1.08 dB. So npn13G2's thermal network lowers the
+   gain below about 30 MHz by 2.5 dB in .ac (its Rth Cth is about 5 ns), but in a transient it lowers
+   the gain from the first bit and lifts it later, the opposite of a shelf. These runs were made by
+   hand on scratch copies of the decks and cells, at tt only. Which view matches the silicon is
+   not known here. The model keeps the .ac view, which gives the larger drop and a smaller PRBS-31
+   eye, so its sensitivity errs on the safe side; the droop row stays on the transient.
