@@ -4,85 +4,108 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=in}
-C {devices/iopin.sym} -200 -280 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -200 -260 0 0 {name=p3 lab=outb}
-C {devices/iopin.sym} -200 -240 0 0 {name=p4 lab=vddd}
-C {devices/iopin.sym} -200 -220 0 0 {name=p5 lab=vcc}
-C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=gnd}
-T {INPUT INVERTER, VDDD} 100 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=M1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inv_1 size, drives one hv gate} 240 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l1 lab=vddd}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l2 lab=in}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l3 lab=inb}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inv_1 size} 240 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l5 lab=inb}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l6 lab=in}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l7 lab=gnd}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l8 lab=gnd}
-T {CROSS-COUPLED LATCH, VCC} 500 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak load, loses to M5 at ss_cold with 1.08 V gate drive} 640 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l9 lab=vcc}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l10 lab=b}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l11 lab=a}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l12 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=M4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak load, loses to M6 at ss_cold} 1040 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 -130 0 1 {name=l13 lab=vcc}
-C {devices/lab_pin.sym} 980 -100 0 0 {name=l14 lab=a}
-C {devices/lab_pin.sym} 1020 -70 0 1 {name=l15 lab=b}
-C {devices/lab_pin.sym} 1020 -100 0 1 {name=l16 lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M5 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {6u: overpowers M3 with vddd gate, 1.1 ns at ss_cold} 640 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l17 lab=a}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=in}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l19 lab=gnd}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l20 lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M6 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {matches M5} 1040 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l21 lab=b}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l22 lab=inb}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l23 lab=gnd}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l24 lab=gnd}
-T {OUTPUT INVERTERS, 100 fF EACH} 1300 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=M7 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {0.6 ns rise into 100 fF at ss_cold} 1440 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 -130 0 1 {name=l25 lab=vcc}
-C {devices/lab_pin.sym} 1380 -100 0 0 {name=l26 lab=a}
-C {devices/lab_pin.sym} 1420 -70 0 1 {name=l27 lab=out}
-C {devices/lab_pin.sym} 1420 -100 0 1 {name=l28 lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=M8 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {0.6 ns fall into 100 fF} 1440 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l29 lab=out}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l30 lab=a}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l31 lab=gnd}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l32 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -100 0 0 {name=M9 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {same as M7} 1840 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 -130 0 1 {name=l33 lab=vcc}
-C {devices/lab_pin.sym} 1780 -100 0 0 {name=l34 lab=b}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l35 lab=outb}
-C {devices/lab_pin.sym} 1820 -100 0 1 {name=l36 lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=M10 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {same as M8} 1840 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l37 lab=outb}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l38 lab=b}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l39 lab=gnd}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l40 lab=gnd}
-T {WIRE LOADS} 2100 -200 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2200 0 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2220 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l41 lab=in}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=l42 lab=gnd}
-C {devices/capa.sym} 2400 0 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2420 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400 -30 0 0 {name=l43 lab=out}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l44 lab=gnd}
-C {devices/capa.sym} 2600 0 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {wire load estimate} 2620 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2600 -30 0 0 {name=l45 lab=outb}
-C {devices/lab_pin.sym} 2600 30 0 0 {name=l46 lab=gnd}
+T {INPUT INVERTER, VDDD} -560 -410 0 0 0.35 0.35 {}
+T {CROSS-COUPLED LATCH, VCC} -60 -410 0 0 0.35 0.35 {}
+T {OUTPUT INVERTERS, 100 fF EACH} 340 -410 0 0 0.35 0.35 {}
+C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 720 -110 0 0 {name=p2 lab=out}
+C {devices/opin.sym} 720 200 0 0 {name=p3 lab=outb}
+C {devices/iopin.sym} -620 -300 0 1 {name=p4 lab=vddd}
+C {devices/iopin.sym} -620 -360 0 1 {name=p5 lab=vcc}
+C {devices/iopin.sym} -620 360 0 1 {name=p6 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -140 0 0 {name=M1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inv_1 size, drives
+one hv gate} -230 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 140 0 0 {name=M2 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inv_1 size} -230 130 0 0 0.2 0.2 {}
+C {devices/capa.sym} -520 60 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -520 90 0 1 {name=l1 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -200 0 1 {name=M3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak load, loses to M5 at ss_cold
+with 1.08 V gate drive} -240 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -200 0 0 {name=M4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak load, loses
+to M6 at ss_cold} 260 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 200 0 0 {name=M5 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6u: overpowers M3 with vddd
+gate, 1.1 ns at ss_cold} 20 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 200 0 0 {name=M6 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {matches M5} 260 255 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 0 60 3 0 {name=l2 lab=a}
+C {devices/lab_wire.sym} 240 60 3 0 {name=l3 lab=b}
+C {devices/lab_wire.sym} -200 0 0 0 {name=l4 lab=inb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M7 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.6 ns rise into 100 fF at ss_cold} 450 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -20 0 0 {name=M8 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.6 ns fall into 100 fF} 470 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=M9 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same as M7} 470 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 270 0 0 {name=M10 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {same as M8} 440 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l5 lab=gnd}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l6 lab=vcc}
+C {devices/capa.sym} 620 -50 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 620 -20 0 1 {name=l7 lab=gnd}
+C {devices/capa.sym} 620 260 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 620 290 0 1 {name=l8 lab=gnd}
+T {wire load estimate} -590 110 0 0 0.2 0.2 {}
+T {wire load estimate} 560 10 0 0 0.2 0.2 {}
+T {wire load estimate} 560 320 0 0 0.2 0.2 {}
+N -620 -360 700 -360 {lab=vcc}
+N -620 -300 -300 -300 {lab=vddd}
+N -620 360 700 360 {lab=gnd}
+N -300 -170 -300 -300 {lab=vddd}
+N -340 -140 -380 -140 {lab=in}
+N -380 -140 -380 140 {lab=in}
+N -380 140 -340 140 {lab=in}
+N -600 0 -380 0 {lab=in}
+N -300 -110 -300 110 {lab=inb}
+N -520 0 -520 30 {lab=in}
+N 0 -170 0 170 {lab=a}
+N 240 -170 240 170 {lab=b}
+N 40 -200 80 -200 {lab=b}
+N 80 -200 80 -100 {lab=b}
+N 80 -100 240 -100 {lab=b}
+N 200 -200 160 -200 {lab=a}
+N 160 -200 160 -120 {lab=a}
+N 160 -120 0 -120 {lab=a}
+N -300 0 140 0 {lab=inb}
+N 140 0 140 200 {lab=inb}
+N 140 200 200 200 {lab=inb}
+N -440 0 -440 280 {lab=in}
+N -440 280 -80 280 {lab=in}
+N -80 280 -80 200 {lab=in}
+N -80 200 -40 200 {lab=in}
+N 380 -200 360 -200 {lab=a}
+N 360 -200 360 -20 {lab=a}
+N 360 -20 380 -20 {lab=a}
+N 380 140 360 140 {lab=b}
+N 360 140 360 270 {lab=b}
+N 360 270 380 270 {lab=b}
+N 0 -60 360 -60 {lab=a}
+N 240 140 360 140 {lab=b}
+N 420 -170 420 -50 {lab=out}
+N 420 170 420 240 {lab=outb}
+N 420 -110 720 -110 {lab=out}
+N 420 200 720 200 {lab=outb}
+N 420 10 420 30 {lab=gnd}
+N 420 110 420 90 {lab=vcc}
+N 620 -110 620 -80 {lab=out}
+N 620 200 620 230 {lab=outb}
+N -300 -140 -300 -170 {lab=vddd}
+N -300 140 -300 170 {lab=gnd}
+N 0 -200 0 -230 {lab=vcc}
+N 240 -200 240 -230 {lab=vcc}
+N 0 200 0 230 {lab=gnd}
+N 240 200 240 230 {lab=gnd}
+N 420 -200 420 -230 {lab=vcc}
+N 420 -20 420 10 {lab=gnd}
+N 420 140 420 110 {lab=vcc}
+N 420 270 420 300 {lab=gnd}
+N 0 -230 0 -360 {lab=vcc}
+N 240 -230 240 -360 {lab=vcc}
+N 420 -230 420 -360 {lab=vcc}
+N -300 170 -300 360 {lab=gnd}
+N 0 230 0 360 {lab=gnd}
+N 240 230 240 360 {lab=gnd}
+N 420 300 420 360 {lab=gnd}
