@@ -4,394 +4,522 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -600 0 0 {name=p1 lab=senp}
-C {devices/iopin.sym} -300 -580 0 0 {name=p2 lab=senn}
-C {devices/iopin.sym} -300 -560 0 0 {name=p3 lab=inj}
-C {devices/iopin.sym} -300 -540 0 0 {name=p4 lab=fast}
-C {devices/iopin.sym} -300 -520 0 0 {name=p5 lab=fastb}
-C {devices/iopin.sym} -300 -500 0 0 {name=p6 lab=pre}
-C {devices/iopin.sym} -300 -480 0 0 {name=p7 lab=pd}
-C {devices/iopin.sym} -300 -460 0 0 {name=p8 lab=ib}
-C {devices/iopin.sym} -300 -440 0 0 {name=p9 lab=vcc}
-C {devices/iopin.sym} -300 -420 0 0 {name=p10 lab=gnd}
-T {SENSE LOW-PASS} -60 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RAp w=1e-6 l=7.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=senp}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=lap}
-T {2 kohm left in fast mode} -40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=RBp w=0.5e-6 l=98e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l3 lab=lap}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l4 lab=lpp}
-T {51 kohm, pole near 1.5 MHz with CLP} 280 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=MSWp l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 30 0 1 {name=l5 lab=lpp}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l6 lab=fastb}
-C {devices/lab_pin.sym} 660 -30 0 1 {name=l7 lab=lap}
-C {devices/lab_pin.sym} 660 0 0 1 {name=l8 lab=vcc}
-T {fast-mode bypass, PMOS for the 2.1 V common mode} 600 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RAn w=1e-6 l=7.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 960 -30 0 0 {name=l9 lab=senn}
-C {devices/lab_pin.sym} 960 30 0 0 {name=l10 lab=lan}
-T {2 kohm left in fast mode} 920 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RBn w=0.5e-6 l=98e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1280 -30 0 0 {name=l11 lab=lan}
-C {devices/lab_pin.sym} 1280 30 0 0 {name=l12 lab=lpn}
-T {51 kohm, pole near 1.5 MHz with CLP} 1240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MSWn l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l13 lab=lpn}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=fastb}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l15 lab=lan}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 lab=vcc}
-T {fast-mode bypass, PMOS for the 2.1 V common mode} 1560 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 0 0 0 {name=CLP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -30 0 0 {name=l17 lab=lpp}
-C {devices/lab_pin.sym} 1920 30 0 0 {name=l18 lab=lpn}
-T {1 pF differential} 1880 45 0 0 0.2 0.2 {}
-T {BIAS} -60 270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MN0 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l19 lab=ib}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l20 lab=ib}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l21 lab=gnd}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l22 lab=gnd}
-T {input diode, 100 uA, pin near 0.95 V} -40 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 400 0 0 {name=MNR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 370 0 1 {name=l23 lab=pr}
-C {devices/lab_pin.sym} 300 400 0 0 {name=l24 lab=ib}
-C {devices/lab_pin.sym} 340 430 0 1 {name=l25 lab=gnd}
-C {devices/lab_pin.sym} 340 400 0 1 {name=l26 lab=gnd}
-T {10 uA reference} 280 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 400 0 0 {name=MPR l=1u w=1.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 430 0 1 {name=l27 lab=pr}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l28 lab=pr}
-C {devices/lab_pin.sym} 660 370 0 1 {name=l29 lab=vcc}
-C {devices/lab_pin.sym} 660 400 0 1 {name=l30 lab=vcc}
-T {fold reference, 8x the fold current in a short device so pr settles fast} 600 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=MNCB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 370 0 1 {name=l31 lab=vbpc}
-C {devices/lab_pin.sym} 940 400 0 0 {name=l32 lab=ib}
-C {devices/lab_pin.sym} 980 430 0 1 {name=l33 lab=gnd}
-C {devices/lab_pin.sym} 980 400 0 1 {name=l34 lab=gnd}
-T {10 uA} 920 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 400 0 0 {name=MPCB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 430 0 1 {name=l35 lab=vbpc}
-C {devices/lab_pin.sym} 1260 400 0 0 {name=l36 lab=vbpc}
-C {devices/lab_pin.sym} 1300 370 0 1 {name=l37 lab=vcc}
-C {devices/lab_pin.sym} 1300 400 0 1 {name=l38 lab=vcc}
-T {narrow diode, VSG about 1.45 V} 1240 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=MPNB l=1u w=1.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=l39 lab=vbnc}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l40 lab=pr}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=l41 lab=vcc}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=l42 lab=vcc}
-T {10 uA} 1560 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 400 0 0 {name=MNNB l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1940 370 0 1 {name=l43 lab=vbnc}
-C {devices/lab_pin.sym} 1900 400 0 0 {name=l44 lab=vbnc}
-C {devices/lab_pin.sym} 1940 430 0 1 {name=l45 lab=gnd}
-C {devices/lab_pin.sym} 1940 400 0 1 {name=l46 lab=gnd}
-T {narrow diode, VGS about 1.2 V} 1880 445 0 0 0.2 0.2 {}
-T {SLOW OTA} -60 670 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M1 l=3u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l47 lab=f1}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l48 lab=lpp}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l49 lab=ts}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l50 lab=gnd}
-T {input pair, 20x3 for matching, weak inversion} -40 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 800 0 0 {name=M2 l=3u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 770 0 1 {name=l51 lab=f2}
-C {devices/lab_pin.sym} 300 800 0 0 {name=l52 lab=lpn}
-C {devices/lab_pin.sym} 340 830 0 1 {name=l53 lab=ts}
-C {devices/lab_pin.sym} 340 800 0 1 {name=l54 lab=gnd}
-T {input pair} 280 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 800 0 0 {name=MT l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 770 0 1 {name=l55 lab=ts}
-C {devices/lab_pin.sym} 620 800 0 0 {name=l56 lab=ib}
-C {devices/lab_pin.sym} 660 830 0 1 {name=l57 lab=gnd}
-C {devices/lab_pin.sym} 660 800 0 1 {name=l58 lab=gnd}
-T {tail, about 0.8 uA} 600 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MF1 l=9u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 830 0 1 {name=l59 lab=f1}
-C {devices/lab_pin.sym} 940 800 0 0 {name=l60 lab=pr}
-C {devices/lab_pin.sym} 980 770 0 1 {name=l61 lab=vcc}
-C {devices/lab_pin.sym} 980 800 0 1 {name=l62 lab=vcc}
-T {fold source, 1.2 uA at 0.4 V overdrive} 920 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 800 0 0 {name=MF2 l=9u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 830 0 1 {name=l63 lab=f2}
-C {devices/lab_pin.sym} 1260 800 0 0 {name=l64 lab=pr}
-C {devices/lab_pin.sym} 1300 770 0 1 {name=l65 lab=vcc}
-C {devices/lab_pin.sym} 1300 800 0 1 {name=l66 lab=vcc}
-T {fold source} 1240 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 800 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l67 lab=vint}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l68 lab=vbpc}
-C {devices/lab_pin.sym} 1620 770 0 1 {name=l69 lab=f1}
-C {devices/lab_pin.sym} 1620 800 0 1 {name=l70 lab=vcc}
-T {cascode} 1560 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 800 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1940 830 0 1 {name=l71 lab=m2}
-C {devices/lab_pin.sym} 1900 800 0 0 {name=l72 lab=vbpc}
-C {devices/lab_pin.sym} 1940 770 0 1 {name=l73 lab=f2}
-C {devices/lab_pin.sym} 1940 800 0 1 {name=l74 lab=vcc}
-T {cascode} 1880 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 800 0 0 {name=MNC1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 770 0 1 {name=l75 lab=vint}
-C {devices/lab_pin.sym} 2220 800 0 0 {name=l76 lab=vbnc}
-C {devices/lab_pin.sym} 2260 830 0 1 {name=l77 lab=b1}
-C {devices/lab_pin.sym} 2260 800 0 1 {name=l78 lab=gnd}
-T {cascode} 2200 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MNC2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l79 lab=m2}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l80 lab=vbnc}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l81 lab=b2}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l82 lab=gnd}
-T {cascode} -40 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1200 0 0 {name=MB1 l=15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 1170 0 1 {name=l83 lab=b1}
-C {devices/lab_pin.sym} 300 1200 0 0 {name=l84 lab=m2}
-C {devices/lab_pin.sym} 340 1230 0 1 {name=l85 lab=gnd}
-C {devices/lab_pin.sym} 340 1200 0 1 {name=l86 lab=gnd}
-T {mirror, 0.5 V overdrive for matching at low gm} 280 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1200 0 0 {name=MB2 l=15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 1170 0 1 {name=l87 lab=b2}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l88 lab=m2}
-C {devices/lab_pin.sym} 660 1230 0 1 {name=l89 lab=gnd}
-C {devices/lab_pin.sym} 660 1200 0 1 {name=l90 lab=gnd}
-T {mirror} 600 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MK1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1230 0 1 {name=l91 lab=f1}
-C {devices/lab_pin.sym} 940 1200 0 0 {name=l92 lab=holdb}
-C {devices/lab_pin.sym} 980 1170 0 1 {name=l93 lab=vcc}
-C {devices/lab_pin.sym} 980 1200 0 1 {name=l94 lab=vcc}
-T {fold nodes to vcc while held, so the pair charges ts at once} 920 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1200 0 0 {name=MK2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1230 0 1 {name=l95 lab=f2}
-C {devices/lab_pin.sym} 1260 1200 0 0 {name=l96 lab=holdb}
-C {devices/lab_pin.sym} 1300 1170 0 1 {name=l97 lab=vcc}
-C {devices/lab_pin.sym} 1300 1200 0 1 {name=l98 lab=vcc}
-T {same as MK1} 1240 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MK3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1230 0 1 {name=l99 lab=vbpc}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l100 lab=holdb}
-C {devices/lab_pin.sym} 1620 1170 0 1 {name=l101 lab=vcc}
-C {devices/lab_pin.sym} 1620 1200 0 1 {name=l102 lab=vcc}
-T {cascodes off while held, so the fold current stays out of vint} 1560 1245 0 0 0.2 0.2 {}
-T {FAST OTA} -60 1470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MFA l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l103 lab=fa}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l104 lab=lpn}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l105 lab=fts}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l106 lab=gnd}
-T {input pair, moderate inversion} -40 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1600 0 0 {name=MFB l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 1570 0 1 {name=l107 lab=fo}
-C {devices/lab_pin.sym} 300 1600 0 0 {name=l108 lab=lpp}
-C {devices/lab_pin.sym} 340 1630 0 1 {name=l109 lab=fts}
-C {devices/lab_pin.sym} 340 1600 0 1 {name=l110 lab=gnd}
-T {input pair} 280 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1600 0 0 {name=MFT l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 1570 0 1 {name=l111 lab=fts}
-C {devices/lab_pin.sym} 620 1600 0 0 {name=l112 lab=ib}
-C {devices/lab_pin.sym} 660 1630 0 1 {name=l113 lab=gnd}
-C {devices/lab_pin.sym} 660 1600 0 1 {name=l114 lab=gnd}
-T {tail, about 80 uA, stays on between modes; sets the fast crossover, 4.5 to 21 MHz over the corners and input currents} 600 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1600 0 0 {name=MFLA l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1630 0 1 {name=l115 lab=fa}
-C {devices/lab_pin.sym} 940 1600 0 0 {name=l116 lab=fa}
-C {devices/lab_pin.sym} 980 1570 0 1 {name=l117 lab=vcc}
-C {devices/lab_pin.sym} 980 1600 0 1 {name=l118 lab=vcc}
-T {mirror load, low VSG for input headroom} 920 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1600 0 0 {name=MFLB l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1630 0 1 {name=l119 lab=fo}
-C {devices/lab_pin.sym} 1260 1600 0 0 {name=l120 lab=fa}
-C {devices/lab_pin.sym} 1300 1570 0 1 {name=l121 lab=vcc}
-C {devices/lab_pin.sym} 1300 1600 0 1 {name=l122 lab=vcc}
-T {mirror load} 1240 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1600 0 0 {name=MFGN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1570 0 1 {name=l123 lab=fo}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l124 lab=fen}
-C {devices/lab_pin.sym} 1620 1630 0 1 {name=l125 lab=vint}
-C {devices/lab_pin.sym} 1620 1600 0 1 {name=l126 lab=gnd}
-T {output switch} 1560 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1600 0 0 {name=MFGP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1940 1630 0 1 {name=l127 lab=vint}
-C {devices/lab_pin.sym} 1900 1600 0 0 {name=l128 lab=fenb}
-C {devices/lab_pin.sym} 1940 1570 0 1 {name=l129 lab=fo}
-C {devices/lab_pin.sym} 1940 1600 0 1 {name=l130 lab=vcc}
-T {output switch} 1880 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1600 0 0 {name=MFHN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 1570 0 1 {name=l131 lab=fo}
-C {devices/lab_pin.sym} 2220 1600 0 0 {name=l132 lab=hold}
-C {devices/lab_pin.sym} 2260 1630 0 1 {name=l133 lab=vref}
-C {devices/lab_pin.sym} 2260 1600 0 1 {name=l134 lab=gnd}
-T {parks the fast output at vref while held} 2200 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MFHP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l135 lab=vref}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l136 lab=holdb}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l137 lab=fo}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l138 lab=vcc}
-T {same as MFHN} -40 2045 0 0 0.2 0.2 {}
-T {INTEGRATOR} -60 2270 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CINT model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l139 lab=vint}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l140 lab=vref}
-T {10 pF integrating capacitor between vint and the replica gate} -40 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 2400 0 0 {name=MHN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 2370 0 1 {name=l141 lab=vint}
-C {devices/lab_pin.sym} 300 2400 0 0 {name=l142 lab=hold}
-C {devices/lab_pin.sym} 340 2430 0 1 {name=l143 lab=vref}
-C {devices/lab_pin.sym} 340 2400 0 1 {name=l144 lab=gnd}
-T {hold switch, zero injection} 280 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 2400 0 0 {name=MHP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 2430 0 1 {name=l145 lab=vref}
-C {devices/lab_pin.sym} 620 2400 0 0 {name=l146 lab=holdb}
-C {devices/lab_pin.sym} 660 2370 0 1 {name=l147 lab=vint}
-C {devices/lab_pin.sym} 660 2400 0 1 {name=l148 lab=vcc}
-T {hold switch} 600 2445 0 0 0.2 0.2 {}
-T {INJECTION} -60 2670 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=MINJ l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=l149 lab=inj}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l150 lab=vint}
-C {devices/lab_pin.sym} 20 2770 0 1 {name=l151 lab=vcc}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=l152 lab=vcc}
-T {injection source, 0 to 140 uA} -40 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 2800 0 0 {name=MSINK l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 2770 0 1 {name=l153 lab=inj}
-C {devices/lab_pin.sym} 300 2800 0 0 {name=l154 lab=ib}
-C {devices/lab_pin.sym} 340 2830 0 1 {name=l155 lab=gnd}
-C {devices/lab_pin.sym} 340 2800 0 1 {name=l156 lab=gnd}
-T {fixed 40 uA sink, 34 uA at -20 C} 280 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 2800 0 0 {name=MREP l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 2830 0 1 {name=l157 lab=vref}
-C {devices/lab_pin.sym} 620 2800 0 0 {name=l158 lab=vref}
-C {devices/lab_pin.sym} 660 2770 0 1 {name=l159 lab=vcc}
-C {devices/lab_pin.sym} 660 2800 0 1 {name=l160 lab=vcc}
-T {replica of MINJ at twice the size} 600 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 2800 0 0 {name=MNREP l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 2770 0 1 {name=l161 lab=vref}
-C {devices/lab_pin.sym} 940 2800 0 0 {name=l162 lab=ib}
-C {devices/lab_pin.sym} 980 2830 0 1 {name=l163 lab=gnd}
-C {devices/lab_pin.sym} 980 2800 0 1 {name=l164 lab=gnd}
-T {twice the sink current into the replica} 920 2845 0 0 0.2 0.2 {}
-T {CONTROL LOGIC} -60 3070 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MLP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3230 0 1 {name=l165 lab=pdb}
-C {devices/lab_pin.sym} -20 3200 0 0 {name=l166 lab=pd}
-C {devices/lab_pin.sym} 20 3170 0 1 {name=l167 lab=vcc}
-C {devices/lab_pin.sym} 20 3200 0 1 {name=l168 lab=vcc}
-T {pdb inverter, minimum size} -40 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 3200 0 0 {name=MLN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 3170 0 1 {name=l169 lab=pdb}
-C {devices/lab_pin.sym} 300 3200 0 0 {name=l170 lab=pd}
-C {devices/lab_pin.sym} 340 3230 0 1 {name=l171 lab=gnd}
-C {devices/lab_pin.sym} 340 3200 0 1 {name=l172 lab=gnd}
-T {pdb inverter} 280 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 3200 0 0 {name=MLP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 3230 0 1 {name=l173 lab=hx}
-C {devices/lab_pin.sym} 620 3200 0 0 {name=l174 lab=pd}
-C {devices/lab_pin.sym} 660 3170 0 1 {name=l175 lab=vcc}
-C {devices/lab_pin.sym} 660 3200 0 1 {name=l176 lab=vcc}
-T {hold = pd or pre} 600 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 3200 0 0 {name=MLP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 3230 0 1 {name=l177 lab=holdb}
-C {devices/lab_pin.sym} 940 3200 0 0 {name=l178 lab=pre}
-C {devices/lab_pin.sym} 980 3170 0 1 {name=l179 lab=hx}
-C {devices/lab_pin.sym} 980 3200 0 1 {name=l180 lab=vcc}
-T {NOR, series PMOS at twice the width} 920 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 3200 0 0 {name=MLN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 3170 0 1 {name=l181 lab=holdb}
-C {devices/lab_pin.sym} 1260 3200 0 0 {name=l182 lab=pd}
-C {devices/lab_pin.sym} 1300 3230 0 1 {name=l183 lab=gnd}
-C {devices/lab_pin.sym} 1300 3200 0 1 {name=l184 lab=gnd}
-T {NOR} 1240 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3200 0 0 {name=MLN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3170 0 1 {name=l185 lab=holdb}
-C {devices/lab_pin.sym} 1580 3200 0 0 {name=l186 lab=pre}
-C {devices/lab_pin.sym} 1620 3230 0 1 {name=l187 lab=gnd}
-C {devices/lab_pin.sym} 1620 3200 0 1 {name=l188 lab=gnd}
-T {NOR} 1560 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 3200 0 0 {name=MLP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1940 3230 0 1 {name=l189 lab=hold}
-C {devices/lab_pin.sym} 1900 3200 0 0 {name=l190 lab=holdb}
-C {devices/lab_pin.sym} 1940 3170 0 1 {name=l191 lab=vcc}
-C {devices/lab_pin.sym} 1940 3200 0 1 {name=l192 lab=vcc}
-T {hold inverter, minimum size} 1880 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 3200 0 0 {name=MLN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 3170 0 1 {name=l193 lab=hold}
-C {devices/lab_pin.sym} 2220 3200 0 0 {name=l194 lab=holdb}
-C {devices/lab_pin.sym} 2260 3230 0 1 {name=l195 lab=gnd}
-C {devices/lab_pin.sym} 2260 3200 0 1 {name=l196 lab=gnd}
-T {hold inverter} 2200 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MLP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=l197 lab=fenb}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l198 lab=fast}
-C {devices/lab_pin.sym} 20 3570 0 1 {name=l199 lab=vcc}
-C {devices/lab_pin.sym} 20 3600 0 1 {name=l200 lab=vcc}
-T {fast output enable = fast and not hold} -40 3645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 3600 0 0 {name=MLP6 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 3630 0 1 {name=l201 lab=fenb}
-C {devices/lab_pin.sym} 300 3600 0 0 {name=l202 lab=holdb}
-C {devices/lab_pin.sym} 340 3570 0 1 {name=l203 lab=vcc}
-C {devices/lab_pin.sym} 340 3600 0 1 {name=l204 lab=vcc}
-T {NAND} 280 3645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 3600 0 0 {name=MLN5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 3570 0 1 {name=l205 lab=fenb}
-C {devices/lab_pin.sym} 620 3600 0 0 {name=l206 lab=fast}
-C {devices/lab_pin.sym} 660 3630 0 1 {name=l207 lab=fx}
-C {devices/lab_pin.sym} 660 3600 0 1 {name=l208 lab=gnd}
-T {NAND, series NMOS at twice the width} 600 3645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 3600 0 0 {name=MLN6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 3570 0 1 {name=l209 lab=fx}
-C {devices/lab_pin.sym} 940 3600 0 0 {name=l210 lab=holdb}
-C {devices/lab_pin.sym} 980 3630 0 1 {name=l211 lab=gnd}
-C {devices/lab_pin.sym} 980 3600 0 1 {name=l212 lab=gnd}
-T {NAND} 920 3645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 3600 0 0 {name=MLP7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 3630 0 1 {name=l213 lab=fen}
-C {devices/lab_pin.sym} 1260 3600 0 0 {name=l214 lab=fenb}
-C {devices/lab_pin.sym} 1300 3570 0 1 {name=l215 lab=vcc}
-C {devices/lab_pin.sym} 1300 3600 0 1 {name=l216 lab=vcc}
-T {fen inverter, minimum size} 1240 3645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3600 0 0 {name=MLN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3570 0 1 {name=l217 lab=fen}
-C {devices/lab_pin.sym} 1580 3600 0 0 {name=l218 lab=fenb}
-C {devices/lab_pin.sym} 1620 3630 0 1 {name=l219 lab=gnd}
-C {devices/lab_pin.sym} 1620 3600 0 1 {name=l220 lab=gnd}
-T {fen inverter} 1560 3645 0 0 0.2 0.2 {}
-T {POWER-DOWN} -60 3870 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4000 0 0 {name=MPD1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 4030 0 1 {name=l221 lab=vref}
-C {devices/lab_pin.sym} -20 4000 0 0 {name=l222 lab=pdb}
-C {devices/lab_pin.sym} 20 3970 0 1 {name=l223 lab=vcc}
-C {devices/lab_pin.sym} 20 4000 0 1 {name=l224 lab=vcc}
-T {integrator and injection source off} -40 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 4000 0 0 {name=MPD2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 4030 0 1 {name=l225 lab=pr}
-C {devices/lab_pin.sym} 300 4000 0 0 {name=l226 lab=pdb}
-C {devices/lab_pin.sym} 340 3970 0 1 {name=l227 lab=vcc}
-C {devices/lab_pin.sym} 340 4000 0 1 {name=l228 lab=vcc}
-T {fold reference off, minimum size} 280 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 4000 0 0 {name=MPD4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 4030 0 1 {name=l229 lab=fa}
-C {devices/lab_pin.sym} 620 4000 0 0 {name=l230 lab=pdb}
-C {devices/lab_pin.sym} 660 3970 0 1 {name=l231 lab=vcc}
-C {devices/lab_pin.sym} 660 4000 0 1 {name=l232 lab=vcc}
-T {fast mirror off, minimum size} 600 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 4000 0 0 {name=MPD5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 3970 0 1 {name=l233 lab=vbnc}
-C {devices/lab_pin.sym} 940 4000 0 0 {name=l234 lab=pd}
-C {devices/lab_pin.sym} 980 4030 0 1 {name=l235 lab=gnd}
-C {devices/lab_pin.sym} 980 4000 0 1 {name=l236 lab=gnd}
-T {cascode bias off, minimum size} 920 4045 0 0 0.2 0.2 {}
-T {WIRE LOADS} -60 4270 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 4400 0 0 {name=C1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 4370 0 0 {name=l237 lab=senp}
-C {devices/lab_pin.sym} 0 4430 0 0 {name=l238 lab=gnd}
-T {wire load estimate} -40 4445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 4400 0 0 {name=C2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 4370 0 0 {name=l239 lab=senn}
-C {devices/lab_pin.sym} 320 4430 0 0 {name=l240 lab=gnd}
-T {wire load estimate} 280 4445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 4400 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 4370 0 0 {name=l241 lab=inj}
-C {devices/lab_pin.sym} 640 4430 0 0 {name=l242 lab=gnd}
-T {wire load estimate} 600 4445 0 0 0.2 0.2 {}
+T {SENSE LOW-PASS} -1060 -740 0 0 0.35 0.35 {}
+T {SLOW OTA} -320 -740 0 0 0.35 0.35 {}
+T {INTEGRATOR} 840 -740 0 0 0.35 0.35 {}
+T {INJECTION} 1480 -740 0 0 0.35 0.35 {}
+T {BIAS} -1060 360 0 0 0.35 0.35 {}
+T {FAST OTA} 100 360 0 0 0.35 0.35 {}
+T {CONTROL LOGIC} -1060 1160 0 0 0.35 0.35 {}
+C {devices/ipin.sym} -1100 -640 0 0 {name=p1 lab=senp}
+C {devices/ipin.sym} -1100 -280 0 0 {name=p2 lab=senn}
+C {devices/opin.sym} 2020 -200 0 0 {name=p3 lab=inj}
+C {devices/ipin.sym} -1100 1300 0 0 {name=p4 lab=fast}
+C {devices/ipin.sym} -1100 -440 0 0 {name=p5 lab=fastb}
+C {devices/ipin.sym} -1100 1340 0 0 {name=p6 lab=pre}
+C {devices/ipin.sym} -1100 1380 0 0 {name=p7 lab=pd}
+C {devices/ipin.sym} -1100 700 0 0 {name=p8 lab=ib}
+C {devices/iopin.sym} -1120 -760 0 1 {name=p9 lab=vcc}
+C {devices/iopin.sym} -1120 1800 0 1 {name=p10 lab=gnd}
+C {devices/lab_pin.sym} -1120 300 0 0 {name=l1 lab=gnd}
+C {devices/lab_pin.sym} -1120 420 0 0 {name=l2 lab=vcc}
+C {devices/lab_pin.sym} -1120 1100 0 0 {name=l3 lab=gnd}
+C {devices/lab_pin.sym} -1120 1220 0 0 {name=l4 lab=vcc}
+C {devices/lab_pin.sym} -1040 1300 0 1 {name=l5 lab=fast}
+C {devices/lab_pin.sym} -1040 1340 0 1 {name=l6 lab=pre}
+C {sg13g2_pr/rppd.sym} -900 -580 0 0 {name=RAp w=1e-6 l=7.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
+T {2 kohm left in fast mode} -750 -595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -920 -440 0 0 {name=MSWp l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fast-mode bypass, PMOS
+for the 2.1 V common mode} -1000 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -740 -440 0 0 {name=RBp w=0.5e-6 l=98e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
+T {51 kohm, pole near
+1.5 MHz with CLP} -720 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -900 -440 0 1 {name=l7 lab=vcc}
+C {sg13g2_pr/rppd.sym} -900 -220 0 0 {name=RAn w=1e-6 l=7.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
+T {2 kohm left in fast mode} -750 -235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -920 -80 0 0 {name=MSWn l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fast-mode bypass, PMOS
+for the 2.1 V common mode} -1000 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -740 -80 0 0 {name=RBn w=0.5e-6 l=98e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=""}
+T {51 kohm, pole near
+1.5 MHz with CLP} -720 0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -900 -80 0 1 {name=l8 lab=vcc}
+C {devices/lab_pin.sym} -960 -80 0 0 {name=l9 lab=fastb}
+C {devices/capa.sym} -1020 -590 0 0 {name=C1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load
+estimate} -1090 -540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1020 -560 0 1 {name=l10 lab=gnd}
+C {devices/capa.sym} -1020 -230 0 0 {name=C2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load
+estimate} -1090 -180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1020 -200 0 1 {name=l11 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -560 -200 0 0 {name=CLP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF differential} -540 -150 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} -640 -380 0 0 {name=l12 lab=lpp}
+C {devices/lab_wire.sym} -640 -20 0 0 {name=l13 lab=lpn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -580 0 0 {name=MF2 l=9u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold source} 170 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -580 0 0 {name=MK2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same as MK1} 350 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -580 0 0 {name=MF1 l=9u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold source, 1.2 uA
+at 0.4 V overdrive} 630 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -580 0 0 {name=MK1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold nodes to vcc while held,
+so the pair charges ts at once} 810 -710 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 -580 0 0 {name=l14 lab=pr}
+C {devices/lab_pin.sym} 560 -580 0 0 {name=l15 lab=pr}
+C {devices/lab_pin.sym} 280 -580 0 0 {name=l16 lab=holdb}
+C {devices/lab_pin.sym} 740 -580 0 0 {name=l17 lab=holdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -380 0 1 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 230 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -380 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 670 -395 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -380 0 1 {name=l18 lab=vbpc}
+C {devices/lab_pin.sym} 560 -380 0 0 {name=l19 lab=vbpc}
+C {devices/lab_pin.sym} 160 -380 0 0 {name=l20 lab=vcc}
+C {devices/lab_pin.sym} 620 -380 0 1 {name=l21 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -230 0 1 {name=MNC2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode} 230 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -230 0 0 {name=MNC1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode} 670 -245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l22 lab=vbnc}
+C {devices/lab_pin.sym} 560 -230 0 0 {name=l23 lab=vbnc}
+C {devices/lab_pin.sym} 160 -230 0 0 {name=l24 lab=gnd}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l25 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -80 0 1 {name=MB2 l=15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror} 90 -25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -80 0 0 {name=MB1 l=15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror, 0.5 V overdrive
+for matching at low gm} 640 -20 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 280 -310 0 0 {name=l26 lab=m2}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -250 0 0 {name=M1 l=3u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair, 20x3 for
+matching, weak inversion} -440 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 -250 0 1 {name=M2 l=3u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair} 30 -240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -280 -250 0 1 {name=l27 lab=gnd}
+C {devices/lab_pin.sym} -60 -250 0 0 {name=l28 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -190 -100 0 0 {name=MT l=12u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail, about 0.8 uA} -150 -45 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -230 -100 0 0 {name=l29 lab=ib}
+C {devices/lab_wire.sym} -170 -160 3 0 {name=l30 lab=ts}
+C {devices/lab_wire.sym} 820 -310 0 0 {name=l31 lab=vint}
+C {sg13g2_pr/cap_cmim.sym} 880 -210 0 0 {name=CINT model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+T {10 pF integrating capacitor
+between vint and the replica
+gate} 840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -210 0 0 {name=MHN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hold switch,
+zero injection} 1060 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -210 0 0 {name=MHP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hold switch} 1220 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 -210 0 0 {name=l32 lab=hold}
+C {devices/lab_pin.sym} 1200 -210 0 0 {name=l33 lab=holdb}
+C {devices/lab_pin.sym} 1080 -210 0 1 {name=l34 lab=gnd}
+C {devices/lab_pin.sym} 1260 -210 0 1 {name=l35 lab=vcc}
+C {devices/lab_wire.sym} 960 -100 0 0 {name=l36 lab=vref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -580 0 0 {name=MREP l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica of MINJ
+at twice the size} 1470 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -580 0 0 {name=MPD1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {integrator and injection
+source off} 1670 -710 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 -580 0 0 {name=l37 lab=pdb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNREP l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {twice the sink current
+into the replica} 1480 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 0 0 0 {name=l38 lab=ib}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -310 0 0 {name=MINJ l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {injection source,
+0 to 140 uA} 1840 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -100 0 0 {name=MSINK l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed 40 uA sink,
+34 uA at -20 C} 1840 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 -100 0 0 {name=l39 lab=ib}
+C {devices/capa.sym} 1940 -150 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1940 -120 0 1 {name=l40 lab=gnd}
+T {wire load estimate} 1890 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 920 0 1 {name=MN0 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input diode, 100 uA,
+pin near 0.95 V} -1080 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -720 920 0 0 {name=MNR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA reference} -690 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -680 560 0 1 {name=MPR l=1u w=1.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold reference, 8x the fold
+current in a short device so
+pr settles fast} -690 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -520 560 0 0 {name=MPNB l=1u w=1.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 uA} -480 620 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} -700 760 3 0 {name=l41 lab=pr}
+C {sg13g2_pr/sg13_hv_nmos.sym} -520 920 0 0 {name=MNNB l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {narrow diode,
+VGS about 1.2 V} -490 1000 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} -500 760 3 0 {name=l42 lab=vbnc}
+C {sg13g2_pr/sg13_hv_nmos.sym} -360 920 0 0 {name=MPD5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode bias off,
+minimum size} -330 1000 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -400 920 0 0 {name=l43 lab=pd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -960 560 0 0 {name=MPD2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold reference off,
+minimum size} -930 465 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1000 560 0 0 {name=l44 lab=pdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} -220 560 0 0 {name=MPCB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {narrow diode,
+VSG about 1.45 V} -190 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 920 0 0 {name=MNCB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA} -190 1000 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -260 920 0 0 {name=l45 lab=ib}
+C {devices/lab_wire.sym} -200 760 3 0 {name=l46 lab=vbpc}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 560 0 0 {name=MK3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascodes off while held, so the
+fold current stays out of vint} -30 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -100 560 0 0 {name=l47 lab=holdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 560 0 1 {name=MFLA l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror load, low VSG
+for input headroom} 210 465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 560 0 0 {name=MFLB l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror load} 610 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 560 0 0 {name=MPD4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fast mirror off,
+minimum size} 210 700 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 140 560 0 0 {name=l48 lab=pdb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 800 0 0 {name=MFA l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair,
+moderate inversion} 250 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 800 0 1 {name=MFB l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair} 660 860 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 800 0 0 {name=l49 lab=lpn}
+C {devices/lab_pin.sym} 660 800 0 1 {name=l50 lab=lpp}
+C {devices/lab_pin.sym} 400 800 0 1 {name=l51 lab=gnd}
+C {devices/lab_pin.sym} 600 800 0 0 {name=l52 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 960 0 0 {name=MFT l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail, about 80 uA, stays on between modes; sets the fast
+crossover, 4.5 to 21 MHz over the corners and input currents} 520 1010 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 960 0 0 {name=l53 lab=ib}
+C {devices/lab_wire.sym} 400 720 3 0 {name=l54 lab=fa}
+C {devices/lab_wire.sym} 720 680 0 0 {name=l55 lab=fo}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MFGN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output switch} 870 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 800 0 0 {name=MFGP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {output switch} 1050 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 800 0 0 {name=MFHN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {parks the fast output
+at vref while held} 1250 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=MFHP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same as MFHN} 1430 900 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 950 870 0 0 {name=l56 lab=vint}
+C {devices/lab_wire.sym} 1330 870 0 0 {name=l57 lab=vref}
+C {devices/lab_pin.sym} 800 800 0 0 {name=l58 lab=fen}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l59 lab=fenb}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l60 lab=hold}
+C {devices/lab_pin.sym} 1360 800 0 0 {name=l61 lab=holdb}
+C {devices/lab_pin.sym} 860 800 0 1 {name=l62 lab=gnd}
+C {devices/lab_pin.sym} 1240 800 0 1 {name=l63 lab=gnd}
+C {devices/lab_pin.sym} 1040 800 0 1 {name=l64 lab=vcc}
+C {devices/lab_pin.sym} 1420 800 0 1 {name=l65 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} -820 1360 0 0 {name=MLP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pdb inverter, minimum size} -790 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -820 1680 0 0 {name=MLN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pdb inverter} -790 1730 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -740 1520 0 1 {name=l66 lab=pdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} -480 1340 0 0 {name=MLP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hold = pd or pre} -450 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -480 1480 0 0 {name=MLP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {NOR, series PMOS at twice the width} -450 1525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -480 1680 0 0 {name=MLN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NOR} -450 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -280 1680 0 0 {name=MLN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NOR} -250 1730 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -460 1480 0 1 {name=l67 lab=vcc}
+C {devices/lab_pin.sym} -520 1340 0 0 {name=l68 lab=pd}
+C {devices/lab_pin.sym} -520 1480 0 0 {name=l69 lab=pre}
+C {devices/lab_pin.sym} -520 1680 0 0 {name=l70 lab=pd}
+C {devices/lab_pin.sym} -320 1680 0 0 {name=l71 lab=pre}
+C {devices/lab_pin.sym} -200 1590 0 1 {name=l72 lab=holdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 1360 0 0 {name=MLP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hold inverter, minimum size} 10 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 1680 0 0 {name=MLN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hold inverter} 10 1730 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -80 1520 0 0 {name=l73 lab=holdb}
+C {devices/lab_pin.sym} 60 1520 0 1 {name=l74 lab=hold}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1360 0 0 {name=MLP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fast output enable =
+fast and not hold} 350 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1360 0 0 {name=MLP6 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {NAND} 550 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1560 0 0 {name=MLN5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NAND, series NMOS
+at twice the width} 350 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1700 0 0 {name=MLN6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NAND} 350 1745 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 1560 0 1 {name=l75 lab=gnd}
+C {devices/lab_pin.sym} 280 1360 0 0 {name=l76 lab=fast}
+C {devices/lab_pin.sym} 480 1360 0 0 {name=l77 lab=holdb}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l78 lab=fast}
+C {devices/lab_pin.sym} 280 1700 0 0 {name=l79 lab=holdb}
+C {devices/lab_pin.sym} 600 1460 0 1 {name=l80 lab=fenb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 1360 0 0 {name=MLP7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fen inverter, minimum size} 850 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 1680 0 0 {name=MLN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fen inverter} 850 1730 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 760 1520 0 0 {name=l81 lab=fenb}
+C {devices/lab_pin.sym} 900 1520 0 1 {name=l82 lab=fen}
+N -1120 -760 2000 -760 {lab=vcc}
+N -1120 300 2000 300 {lab=gnd}
+N -1120 420 1540 420 {lab=vcc}
+N -1120 1100 1540 1100 {lab=gnd}
+N -1120 1220 1120 1220 {lab=vcc}
+N -1120 1800 1120 1800 {lab=gnd}
+N -1100 1300 -1040 1300 {lab=fast}
+N -1100 1340 -1040 1340 {lab=pre}
+N -1100 -640 -900 -640 {lab=senp}
+N -900 -640 -900 -610 {lab=senp}
+N -900 -550 -900 -470 {}
+N -900 -500 -740 -500 {}
+N -740 -500 -740 -470 {}
+N -900 -410 -900 -380 {lab=lpp}
+N -740 -410 -740 -380 {lab=lpp}
+N -1100 -280 -900 -280 {lab=senn}
+N -900 -280 -900 -250 {lab=senn}
+N -900 -190 -900 -110 {}
+N -900 -140 -740 -140 {}
+N -740 -140 -740 -110 {}
+N -900 -50 -900 -20 {lab=lpn}
+N -740 -50 -740 -20 {lab=lpn}
+N -1100 -440 -940 -440 {lab=fastb}
+N -940 -80 -960 -80 {lab=fastb}
+N -1020 -640 -1020 -620 {lab=senp}
+N -1020 -280 -1020 -260 {lab=senn}
+N -560 -380 -560 -230 {lab=lpp}
+N -560 -170 -560 -20 {lab=lpn}
+N 160 -610 160 -760 {lab=vcc}
+N 160 -580 160 -610 {lab=vcc}
+N 340 -610 340 -760 {lab=vcc}
+N 340 -580 340 -610 {lab=vcc}
+N 620 -610 620 -760 {lab=vcc}
+N 620 -580 620 -610 {lab=vcc}
+N 800 -610 800 -760 {lab=vcc}
+N 800 -580 800 -610 {lab=vcc}
+N 120 -580 100 -580 {lab=pr}
+N 580 -580 560 -580 {lab=pr}
+N 300 -580 280 -580 {lab=holdb}
+N 760 -580 740 -580 {lab=holdb}
+N 340 -550 340 -530 {}
+N 340 -530 160 -530 {}
+N 800 -550 800 -530 {}
+N 800 -530 620 -530 {}
+N 200 -380 220 -380 {lab=vbpc}
+N 580 -380 560 -380 {lab=vbpc}
+N 160 -550 160 -410 {}
+N 620 -550 620 -410 {}
+N 200 -230 220 -230 {lab=vbnc}
+N 580 -230 560 -230 {lab=vbnc}
+N 160 -350 160 -260 {lab=m2}
+N 620 -350 620 -260 {lab=vint}
+N 160 -200 160 -110 {}
+N 620 -200 620 -110 {}
+N 200 -80 580 -80 {lab=m2}
+N 160 -310 390 -310 {lab=m2}
+N 390 -310 390 -80 {lab=m2}
+N 620 -80 620 -50 {lab=gnd}
+N 160 -80 160 -50 {lab=gnd}
+N 620 -50 620 300 {lab=gnd}
+N 160 -50 160 300 {lab=gnd}
+N -280 -280 -280 -490 {}
+N -280 -490 620 -490 {}
+N -60 -280 -60 -450 {}
+N -60 -450 160 -450 {}
+N -280 -220 -280 -190 {lab=ts}
+N -280 -190 -60 -190 {lab=ts}
+N -60 -190 -60 -220 {lab=ts}
+N -170 -190 -170 -130 {lab=ts}
+N -210 -100 -230 -100 {lab=ib}
+N -170 -100 -170 -70 {lab=gnd}
+N -170 -70 -170 300 {lab=gnd}
+N -900 -380 -360 -380 {lab=lpp}
+N -360 -380 -360 -250 {lab=lpp}
+N -360 -250 -320 -250 {lab=lpp}
+N -900 -20 20 -20 {lab=lpn}
+N 20 -20 20 -250 {lab=lpn}
+N 20 -250 -20 -250 {lab=lpn}
+N 620 -310 1780 -310 {lab=vint}
+N 880 -310 880 -240 {lab=vint}
+N 880 -180 880 -100 {lab=vref}
+N 1080 -310 1080 -240 {lab=vint}
+N 1080 -180 1080 -100 {lab=vref}
+N 1260 -310 1260 -240 {lab=vint}
+N 1260 -180 1260 -100 {lab=vref}
+N 1040 -210 1020 -210 {lab=hold}
+N 1220 -210 1200 -210 {lab=holdb}
+N 880 -100 1460 -100 {lab=vref}
+N 1460 -610 1460 -760 {lab=vcc}
+N 1460 -580 1460 -610 {lab=vcc}
+N 1460 -550 1460 -520 {lab=vref}
+N 1460 -520 1400 -520 {lab=vref}
+N 1400 -520 1400 -580 {lab=vref}
+N 1400 -580 1420 -580 {lab=vref}
+N 1660 -610 1660 -760 {lab=vcc}
+N 1660 -580 1660 -610 {lab=vcc}
+N 1620 -580 1600 -580 {lab=pdb}
+N 1660 -550 1660 -500 {lab=vref}
+N 1660 -500 1460 -500 {lab=vref}
+N 1420 0 1400 0 {lab=ib}
+N 1460 0 1460 30 {lab=gnd}
+N 1460 30 1460 300 {lab=gnd}
+N 1460 -520 1460 -30 {lab=vref}
+N 1820 -340 1820 -760 {lab=vcc}
+N 1820 -310 1820 -340 {lab=vcc}
+N 1780 -100 1760 -100 {lab=ib}
+N 1820 -100 1820 -70 {lab=gnd}
+N 1820 -70 1820 300 {lab=gnd}
+N 1820 -280 1820 -130 {lab=inj}
+N 1820 -200 2020 -200 {lab=inj}
+N 1940 -200 1940 -180 {lab=inj}
+N -1100 700 -920 700 {lab=ib}
+N -920 700 -920 890 {lab=ib}
+N -920 860 -860 860 {lab=ib}
+N -860 860 -860 920 {lab=ib}
+N -880 920 -740 920 {lab=ib}
+N -660 560 -540 560 {lab=pr}
+N -700 620 -640 620 {lab=pr}
+N -640 620 -640 560 {lab=pr}
+N -700 590 -700 890 {lab=pr}
+N -500 590 -500 890 {lab=vbnc}
+N -500 860 -560 860 {lab=vbnc}
+N -560 860 -560 920 {lab=vbnc}
+N -560 920 -540 920 {lab=vbnc}
+N -340 890 -340 840 {lab=vbnc}
+N -340 840 -500 840 {lab=vbnc}
+N -380 920 -400 920 {lab=pd}
+N -940 590 -940 650 {lab=pr}
+N -940 650 -700 650 {lab=pr}
+N -980 560 -1000 560 {lab=pdb}
+N -200 590 -200 620 {lab=vbpc}
+N -200 620 -260 620 {lab=vbpc}
+N -260 620 -260 560 {lab=vbpc}
+N -260 560 -240 560 {lab=vbpc}
+N -200 620 -200 890 {lab=vbpc}
+N -240 920 -260 920 {lab=ib}
+N -40 590 -40 650 {lab=vbpc}
+N -40 650 -200 650 {lab=vbpc}
+N -80 560 -100 560 {lab=holdb}
+N -700 530 -700 420 {lab=vcc}
+N -700 560 -700 530 {lab=vcc}
+N -500 530 -500 420 {lab=vcc}
+N -500 560 -500 530 {lab=vcc}
+N -200 530 -200 420 {lab=vcc}
+N -200 560 -200 530 {lab=vcc}
+N -40 530 -40 420 {lab=vcc}
+N -40 560 -40 530 {lab=vcc}
+N -940 530 -940 420 {lab=vcc}
+N -940 560 -940 530 {lab=vcc}
+N -920 950 -920 1100 {lab=gnd}
+N -920 920 -920 950 {lab=gnd}
+N -700 950 -700 1100 {lab=gnd}
+N -700 920 -700 950 {lab=gnd}
+N -500 950 -500 1100 {lab=gnd}
+N -500 920 -500 950 {lab=gnd}
+N -200 950 -200 1100 {lab=gnd}
+N -200 920 -200 950 {lab=gnd}
+N -340 950 -340 1100 {lab=gnd}
+N -340 920 -340 950 {lab=gnd}
+N 440 560 560 560 {lab=fa}
+N 400 620 460 620 {lab=fa}
+N 460 620 460 560 {lab=fa}
+N 200 590 200 650 {lab=fa}
+N 200 650 400 650 {lab=fa}
+N 160 560 140 560 {lab=pdb}
+N 400 530 400 420 {lab=vcc}
+N 400 560 400 530 {lab=vcc}
+N 600 530 600 420 {lab=vcc}
+N 600 560 600 530 {lab=vcc}
+N 200 530 200 420 {lab=vcc}
+N 200 560 200 530 {lab=vcc}
+N 360 800 340 800 {lab=lpn}
+N 640 800 660 800 {lab=lpp}
+N 400 590 400 770 {lab=fa}
+N 600 590 600 770 {lab=fo}
+N 400 830 400 860 {}
+N 400 860 600 860 {}
+N 600 860 600 830 {}
+N 500 860 500 930 {}
+N 460 960 440 960 {lab=ib}
+N 500 960 500 990 {lab=gnd}
+N 500 990 500 1100 {lab=gnd}
+N 600 680 1420 680 {lab=fo}
+N 860 680 860 770 {lab=fo}
+N 1040 680 1040 770 {lab=fo}
+N 1240 680 1240 770 {lab=fo}
+N 1420 680 1420 770 {lab=fo}
+N 860 830 860 870 {lab=vint}
+N 860 870 1040 870 {lab=vint}
+N 1040 870 1040 830 {lab=vint}
+N 1240 830 1240 870 {lab=vref}
+N 1240 870 1420 870 {lab=vref}
+N 1420 870 1420 830 {lab=vref}
+N 820 800 800 800 {lab=fen}
+N 1000 800 980 800 {lab=fenb}
+N 1200 800 1180 800 {lab=hold}
+N 1380 800 1360 800 {lab=holdb}
+N -800 1330 -800 1220 {lab=vcc}
+N -800 1710 -800 1800 {lab=gnd}
+N -800 1360 -800 1330 {lab=vcc}
+N -800 1680 -800 1710 {lab=gnd}
+N -840 1360 -860 1360 {lab=pd}
+N -860 1360 -860 1680 {lab=pd}
+N -860 1680 -840 1680 {lab=pd}
+N -800 1390 -800 1650 {lab=pdb}
+N -800 1520 -740 1520 {lab=pdb}
+N -1100 1380 -860 1380 {lab=pd}
+N -460 1310 -460 1220 {lab=vcc}
+N -460 1340 -460 1310 {lab=vcc}
+N -460 1680 -460 1710 {lab=gnd}
+N -260 1680 -260 1710 {lab=gnd}
+N -460 1710 -460 1800 {lab=gnd}
+N -260 1710 -260 1800 {lab=gnd}
+N -500 1340 -520 1340 {lab=pd}
+N -500 1480 -520 1480 {lab=pre}
+N -500 1680 -520 1680 {lab=pd}
+N -300 1680 -320 1680 {lab=pre}
+N -460 1370 -460 1450 {}
+N -460 1510 -460 1650 {lab=holdb}
+N -460 1590 -260 1590 {lab=holdb}
+N -260 1590 -260 1650 {lab=holdb}
+N -260 1590 -200 1590 {lab=holdb}
+N 0 1330 0 1220 {lab=vcc}
+N 0 1710 0 1800 {lab=gnd}
+N 0 1360 0 1330 {lab=vcc}
+N 0 1680 0 1710 {lab=gnd}
+N -40 1360 -60 1360 {lab=holdb}
+N -60 1360 -60 1680 {lab=holdb}
+N -60 1680 -40 1680 {lab=holdb}
+N -60 1520 -80 1520 {lab=holdb}
+N 0 1390 0 1650 {lab=hold}
+N 0 1520 60 1520 {lab=hold}
+N 340 1330 340 1220 {lab=vcc}
+N 540 1330 540 1220 {lab=vcc}
+N 340 1360 340 1330 {lab=vcc}
+N 540 1360 540 1330 {lab=vcc}
+N 340 1700 340 1730 {lab=gnd}
+N 340 1730 340 1800 {lab=gnd}
+N 300 1360 280 1360 {lab=fast}
+N 500 1360 480 1360 {lab=holdb}
+N 300 1560 280 1560 {lab=fast}
+N 300 1700 280 1700 {lab=holdb}
+N 340 1390 340 1530 {lab=fenb}
+N 540 1390 540 1460 {lab=fenb}
+N 540 1460 340 1460 {lab=fenb}
+N 340 1590 340 1670 {}
+N 540 1460 600 1460 {lab=fenb}
+N 840 1330 840 1220 {lab=vcc}
+N 840 1710 840 1800 {lab=gnd}
+N 840 1360 840 1330 {lab=vcc}
+N 840 1680 840 1710 {lab=gnd}
+N 800 1360 780 1360 {lab=fenb}
+N 780 1360 780 1680 {lab=fenb}
+N 780 1680 800 1680 {lab=fenb}
+N 780 1520 760 1520 {lab=fenb}
+N 840 1390 840 1650 {lab=fen}
+N 840 1520 900 1520 {lab=fen}
