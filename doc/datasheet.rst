@@ -217,10 +217,12 @@ OMA and sigma the output noise from 10 MHz to 20 GHz. The sensitivity is the OMA
 
 .. image:: datasheet_ber.png
 
-The level drop over the PRBS-31 run of 31 ones, 1.3 to 1.6 dB in the model, is larger than the
-droop bench's 31 identical bits after a balanced preamble (at most 0.94 dB), because the run follows
-a stretch of data with more zeros than ones, and the shelves of CB and of self-heating hold that
-history.
+The model's level drop over the PRBS-31 run of 31 ones is larger than the droop bench's over 31
+identical bits (at most 0.94 dB, in the table). The model takes the stages' self-heating shelves
+from .ac, and a step response computed from the lane's own .ac drops 1.43 dB at tt where the
+transistor transient drops 0.92 dB; with self-heating switched off both give 1.08 dB. The design
+failure notes keep the record. The model's PRBS-31 eye and sensitivity therefore err on the safe
+side.
 
 Wake-up
 =======

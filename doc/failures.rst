@@ -203,8 +203,8 @@ Seven lane copies in one deck took a minute for each operating point
    block runs together take about 40 s.
 
 Self-heating acts differently in .ac and in a transient (open)
-   The model's level drop over the PRBS-31 run of 31 ones is 1.3 to 1.6 dB, against at most 0.94 dB
-   in the droop bench, which is a transient. The difference is not the model's fit: a step response
+   The model's level drop over the PRBS-31 run of 31 ones is about 1.5 dB at tt, against 0.68 dB at
+   tt and at most 0.94 dB over the corners in the droop bench, which is a transient. The difference is not the model's fit: a step response
    computed from the lane's own .ac (model_chain at tt, code 4) gives 1.43 dB from the third bit to
    the 31st, the fitted model 1.46 dB, and the droop deck with a 2 uA step on the transistors
    0.92 dB. With self-heating switched off (selft=0 on every npn13G2 instance, in a copy of the
