@@ -209,7 +209,9 @@ the block runs, the lane's .noise and the transistor eye at the selected code, f
 prints its figures at each corner.
 
 The model's integrated input noise agrees with the lane's .noise within the table's error, and its
-PRBS-7 eye with the transistor eye within a few millivolts. It then gives what a transistor run
+PRBS-7 eye with a transistor eye within a few millivolts. That transistor eye is the model bench's
+own run, one PRBS-7 period after a warm-up period at a 2 ps step, which came within 0.3 mV of the
+eye bench's at tt. It then gives what a transistor run
 can't afford: the eye and the level drop over a PRBS-31 run (a million bits around the pattern's
 run of 31 ones, with the loop's tail in the pulse response), and the bit error ratio against the
 optical modulation amplitude, BER = Q(eye / (2 sigma)), where the eye is the PRBS-31 eye per unit

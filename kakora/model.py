@@ -478,7 +478,7 @@ def main(argv=None):
     parser.add_argument("--folder", required=True, help="where the decks run and write")
     parser.add_argument("--temp", type=float, required=True, help="the corner's temperature, C")
     parser.add_argument("--step", default="benches/step.sp", help="template of the trim search")
-    parser.add_argument("--eye", default="benches/eye.sp", help="the transistor eye's template")
+    parser.add_argument("--eye", default="benches/model_eye.sp", help="the transistor eye's template")
     args = parser.parse_args(argv)
     root, folder = Path.cwd(), Path(args.folder)
     try:
@@ -490,9 +490,9 @@ def main(argv=None):
             if not found or any(abs(value - args.temp) > 1e-6 for value in found):
                 raise ModelError(f"model_{name}.sp ran at {', '.join(f'{value:g}' for value in found) or 'no'} C, not at {args.temp:g} C")
         lane, errors = fit_lane(folder)
-        trim.simulate(trim.compose(args.eye, args.header, args.netlist, root, code), folder, "eye")
-        time, signal = table.pair(folder / "eye.txt", "vdiff")
-        transistor = eye.opening(time, signal, eye.prbs7(381 + 16), 1 / RATE, 5.08e-9)["eye"]
+        trim.simulate(trim.compose(args.eye, args.header, args.netlist, root, code), folder, "model_eye")
+        time, signal = table.pair(folder / "model_eye.txt", "vdiff")
+        transistor = eye.opening(time, signal, eye.prbs7(254 + 16), 1 / RATE, 127 / RATE)["eye"]
         values, curve = figures(lane, folder, transistor)
     except (OSError, ModelError, trim.TrimError, table.WaveformError, eye.EyeError, noise.NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)
