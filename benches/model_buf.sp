@@ -35,6 +35,9 @@ rload outp outn 100
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* The operating point at the slow corners needs a path from every node to ground and a larger gmin
+* with the integrating capacitor entered ten times too large, as in the stability bench
+.options rshunt=1e12 gmin=1e-9
 * KLU breaks .noise
 .options sparse
 .control
