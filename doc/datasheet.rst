@@ -208,8 +208,8 @@ block's transadmittance, in each mode. The model bench (benches/model_*.sp) runs
 the block runs, the lane's .noise and the transistor eye at the selected code, fits the model and
 prints its figures at each corner.
 
-The model's integrated input noise agrees with the lane's .noise within the table's error, and its
-PRBS-7 eye with a transistor eye within a few millivolts. That transistor eye is the model bench's
+The model's integrated input noise agrees with the lane's .noise within 1.5%, and its PRBS-7 eye
+with a transistor eye within 8 mV (3%). That transistor eye is the model bench's
 own run, one PRBS-7 period after a warm-up period at a 2 ps step, which came within 0.3 mV of the
 eye bench's at tt. It then gives what a transistor run
 can't afford: the eye and the level drop over a PRBS-31 run (a million bits around the pattern's

@@ -35,3 +35,10 @@ def test_a_missing_corner_or_figure_fails(tmp_path):
     write_runs(tmp_path, "eye", {corner: 1.0 for corner in datasheet.CORNERS})
     with pytest.raises(datasheet.DatasheetError):
         datasheet.corner_values(tmp_path, "eye", "eye_mv")
+
+
+def test_a_bench_of_one_corner_reads_that_corner_only(tmp_path):
+    folder = tmp_path / "spec" / "pd" / "ff_hot"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("icc_ua = 2.5e-02\n")
+    assert datasheet.corner_values(tmp_path, "pd", "icc_ua") == {"ff_hot": 0.025}
