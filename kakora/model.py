@@ -483,14 +483,13 @@ def main(argv=None):
     root, folder = Path.cwd(), Path(args.folder)
     try:
         code, _, _ = trim.search(folder, args.header, args.netlist, root, args.step)
-        for name in BLOCK_RUNS:
-            text = trim.simulate(trim.compose(f"benches/model_{name}.sp", args.header, args.netlist, root, code),
-                                 folder, f"model_{name}")
+        for template in [f"benches/model_{name}.sp" for name in BLOCK_RUNS] + [args.eye]:
+            name = Path(template).stem
+            text = trim.simulate(trim.compose(template, args.header, args.netlist, root, code), folder, name)
             found = trim.temperatures(text)
             if not found or any(abs(value - args.temp) > 1e-6 for value in found):
-                raise ModelError(f"model_{name}.sp ran at {', '.join(f'{value:g}' for value in found) or 'no'} C, not at {args.temp:g} C")
+                raise ModelError(f"{name}.sp ran at {', '.join(f'{value:g}' for value in found) or 'no'} C, not at {args.temp:g} C")
         lane, errors = fit_lane(folder)
-        trim.simulate(trim.compose(args.eye, args.header, args.netlist, root, code), folder, "model_eye")
         time, signal = table.pair(folder / "model_eye.txt", "vdiff")
         transistor = eye.opening(time, signal, eye.prbs7(254 + 16), 1 / RATE, 127 / RATE)["eye"]
         values, curve = figures(lane, folder, transistor)
