@@ -21,6 +21,8 @@ loads. Six level shifters carry the vddd control levels to vcc.
 Features
 ========
 
+The figures are from the characteristics table below.
+
 - 76.4 to 79.3 dBohm midband transimpedance and 15.9 GHz or more of bandwidth at the selected trim
   code, over the corners below
 - about 1 uA rms input-referred noise from 10 MHz to 20 GHz
@@ -209,9 +211,9 @@ the block runs, the lane's .noise and the transistor eye at the selected code, f
 prints its figures at each corner.
 
 The model's integrated input noise agrees with the lane's .noise within 1.5%, and its PRBS-7 eye
-with a transistor eye within 8 mV (3%). That transistor eye is the model bench's
-own run, one PRBS-7 period after a warm-up period at a 2 ps step, which came within 0.3 mV of the
-eye bench's at tt. It then gives what a transistor run
+with a transistor eye within 8 mV (3%). That transistor eye is the model bench's own run, one
+PRBS-7 period after a warm-up period at a 2 ps step, which in a hand run at tt came within 0.3 mV of
+the eye bench's. The model then gives what a transistor run
 can't afford: the eye and the level drop over a PRBS-31 run (a million bits around the pattern's
 run of 31 ones, with the loop's tail in the pulse response), and the bit error ratio against the
 optical modulation amplitude, BER = Q(eye / (2 sigma)), where the eye is the PRBS-31 eye per unit
@@ -276,7 +278,7 @@ the fourth rising clock edge after wake rises, and ready rises 28 cycles after t
 
 During BIAS the bias block boosts its outputs and pre closes a switch that precharges CB, so the
 TIA never switches fully. FAST holds the loop at a crossover of 4.5 to 21 MHz (at 0 to 50 uA over
-the corners) for 160 ns; HOLD lets the loop settle in the slow mode before ready. The waveform is
+the corners, from the stab bench in the same run) for 160 ns; HOLD lets the loop settle in the slow mode before ready. The waveform is
 the wake bench at tt with 20 uA of mean photocurrent, from the request through ready:
 
 .. image:: datasheet_wake.png
@@ -305,7 +307,8 @@ static levels on vddd.
 Layout
 ======
 
-The TIA (9,919 um2) and the Cherry-Hooper stage (4,772 um2) are drawn by Magic scripts in layout/,
+The TIA (9,919 um2) and the Cherry-Hooper stage (4,772 um2, both areas from the sign-off reports of
+the drawn cells in the same CI run) are drawn by Magic scripts in layout/,
 with a common-centroid quad for each input pair, interleaved feedback resistors and CB as an array
 of cap_cmim units. Each has zero DRC errors and an LVS match in its own configuration.
 

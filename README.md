@@ -47,7 +47,8 @@ The two drawn cells have their own configurations. `signoff run signoff/kakora_t
 `signoff run signoff/kakora_ch.toml` give zero DRC errors and an LVS match for each, with the TIA's
 bandwidth alone (row tia_bw, from the photodiode into the Cherry-Hooper stage's input) and the
 Cherry-Hooper stage's gain (row ch_gain) judged extracted at every corner. The TIA covers
-9,919 um2 and the Cherry-Hooper stage 4,772 um2.
+9,919 um2 and the Cherry-Hooper stage 4,772 um2, the areas in those configurations' reports of the
+CI runs at 852e249 and 5749e10.
 
 Four planted faults come with the parts they test: a TIA feedback resistor left unwired in the
 layout (caught by LVS of the TIA), the bias start-up device that never fires (caught by bias_wake),
