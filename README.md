@@ -39,8 +39,9 @@ the run folders of one `signoff run`, and names that run's commit.
 four planted faults caught), and SIGNOFF PASS for the drawn TIA and Cherry-Hooper stage. The stretch
 row bw_stretch is missed at the slow corners (15.93 GHz against 17 GHz); the model's sensitivity,
 the other stretch row, is 15.6 to 20.8 uA against 35 uA. `make test` took 31 min 55 s on 8 cores,
-over the 30 minutes that CI aims at. The run at 5749e10, which adds a temperature check to the model
-bench and changes documents, gave the same verdicts in 29 min 32 s. `signoff/pending` lists the CI
+over the 30 minutes that CI aims at. The runs at 5749e10 (a temperature check in the model bench) and
+88b1bf1 (a test of the model's split lane, and documents) gave the same verdicts in 29 min 32 s
+and 32 min 26 s. `signoff/pending` lists the CI
 time and the other open items, and `make test` prints it.
 
 The two drawn cells have their own configurations. `signoff run signoff/kakora_tia.toml` and
