@@ -13,7 +13,7 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl stimulus layout pictures flow eye model datasheet test crossed clean
+.PHONY: all venv netlist rtl stimulus layout pictures flow eye sim model datasheet test crossed clean
 
 all: venv netlist rtl stimulus layout
 
@@ -138,6 +138,14 @@ doc/kakora_seq_layout.png: $(FLOW_GDS) flow/picture.py
 # The whole lane at the typical corner, with the eye diagram
 eye: all
 	signoff sim signoff/kakora.toml eye --corner tt
+
+# One bench at one corner, without its mismatch samples unless SAMPLES is given
+BENCH ?= eye
+CORNER ?= tt
+SAMPLES ?= 0
+
+sim: all
+	signoff sim signoff/kakora.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # The model at the typical corner: its figures, and the BER curve against OMA in its run folder
 model: all
