@@ -1,4 +1,4 @@
-kakora stab: offset loop gain in both modes, TIA and Cherry-Hooper peaking, trim code 2
+kakora stab: offset loop gain in both modes with every npn13G2 isothermal at its heated temperature, and the front end's step response, trim code 2
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES
@@ -19,7 +19,7 @@ rt2 low ctl_t2 1k
 * PHOTODIODE DC, shared by the three copies
 .param iin=20u
 
-* LEVEL SHIFTERS shared by the two open loops
+* LEVEL SHIFTERS shared by the copies
 xls_pd ctl_pd pd_h pdb_h vddd vcc 0 kakora_ls
 xls_pre ctl_pre pre_h preb_h vddd vcc 0 kakora_ls
 xls_slow ctl_slow slow_h slowb_h vddd vcc 0 kakora_ls
@@ -35,7 +35,8 @@ iphn 0 pdn dc {iin}
 cpdn pdn 0 19f
 xfn pdn injn outpn outnn ibn pd_h pdb_h pre_h t0_h t1_h t2_h vcc 0 kakora_front
 xon outpn outnn retn slow_h slowb_h pre_h pd_h ibn vcc 0 kakora_ocl
-lbn retn injn 1g
+lbn retn injsn 1g
+vsn injsn injn 0
 cbn retn retnx 1
 vbn retnx 0 0
 itn 0 injn dc 0 ac 1
@@ -56,13 +57,20 @@ rloadf outpf outnf 100
 cloadpf outpf 0 100f
 cloadnf outnf 0 100f
 
-* CLOSED LANE for the TIA and Cherry-Hooper responses
-iphoto 0 pd dc {iin} ac 1
-cpd pd 0 19f
-xlane pd outp outn ctl_pd ctl_pre ctl_slow ctl_t0 ctl_t1 ctl_t2 vcc vddd 0 kakora_lane
-rload outp outn 100
-cloadp outp 0 100f
-cloadn outn 0 100f
+* FRONT END WITH THE LOOP OPEN AT DC
+* fd copies the normal loop's injection, so this copy sits at the closed loop's operating point,
+* and itd adds the step. Its own loop only loads the bias's ib_ocl output.
+iphd 0 pdd dc {iin}
+cpdd pdd 0 19f
+xfd pdd injd outpd outnd ibd pd_h pdb_h pre_h t0_h t1_h t2_h vcc 0 kakora_front
+fd 0 injd vsn 1
+itd 0 injt pwl(0 0 2n 0 2.2n 1u)
+vtd injt injd 0
+xod outpd outnd retd slow_h slowb_h pre_h pd_h ibd vcc 0 kakora_ocl
+vretd retd 0 1.5
+rloadd outpd outnd 100
+cloadpd outpd 0 100f
+cloadnd outnd 0 100f
 
 * The operating point at ss_cold fails to converge without a path from every node to ground and a
 * larger gmin; 1 Tohm and 1 nS move neither crossover nor phase margin
@@ -70,28 +78,20 @@ cloadn outn 0 100f
 .control
 set wr_vecnames
 set wr_singlescale
+tran 20p 60n 0 200p
+let front_step = v(outpd) - v(outnd)
+let injected = i(vtd)
+wrdata isothermal_step.txt front_step injected
 ac dec 40 1 100meg
 let tn = -i(vbn)
 let tf = -i(vbf)
-let tndb = db(tn)
-let tfdb = db(tf)
-let tnph = 180 / pi * cph(tn)
-let tfph = 180 / pi * cph(tf)
-meas ac loop_fc_hz when tndb=0 fall=1
-meas ac loop_fc_fast_hz when tfdb=0 fall=1
-meas ac phase_normal find tnph at=loop_fc_hz
-meas ac phase_fast find tfph at=loop_fc_fast_hz
-meas ac loop_gain_10hz_db find tndb at=10
-meas ac loop_gain_fast_10hz_db find tfdb at=10
-let loop_pm_deg = 180 + phase_normal
-let loop_pm_fast_deg = 180 + phase_fast
-let loop_fc_khz = loop_fc_hz / 1e3
-let loop_fc_fast_mhz = loop_fc_fast_hz / 1e6
-print loop_pm_deg loop_pm_fast_deg loop_fc_khz loop_fc_fast_mhz
-ac dec 100 1meg 100g
-let tia = mag(v(xlane.xfront.tia_p) - v(xlane.xfront.tia_n))
-let ch = mag(v(xlane.xfront.ch_p) - v(xlane.xfront.ch_n)) / tia
-wrdata tia.txt tia
-wrdata ch.txt ch
+let front = v(outpn) - v(outnn)
+let tn_re = real(tn)
+let tn_im = imag(tn)
+let tf_re = real(tf)
+let tf_im = imag(tf)
+let front_re = real(front)
+let front_im = imag(front)
+wrdata loop.txt tn_re tn_im tf_re tf_im front_re front_im
 .endc
 .end
