@@ -1,4 +1,4 @@
-kakora model_loop: the offset loop's blocks, opened at inj in normal and in fast mode, and the TIA with the loop open, at the code that the trim search selects
+kakora model_loop: the offset loop's blocks, opened at inj in normal and in fast mode, and the TIA with the loop open, at the code that the trim search selects, run isothermal
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES
@@ -64,8 +64,8 @@ cloadnf outnf 0 100f
 set wr_vecnames
 set wr_singlescale
 ac dec 40 1k 200meg
-let injn = v(xfn.tia_p) - v(xfn.tia_n)
-let injf = v(xff.tia_p) - v(xff.tia_n)
+let injn = v(outpn) - v(outnn)
+let injf = v(outpf) - v(outnf)
 let ocln = -i(vbn) / (v(outpn) - v(outnn))
 let oclf = -i(vbf) / (v(outpf) - v(outnf))
 let injn_re = real(injn)

@@ -1,4 +1,4 @@
-kakora stab: offset loop gain in both modes with every npn13G2 isothermal at its heated temperature, and the front end's step response, trim code 2
+kakora stab: offset loop gain in both modes with every npn13G2 isothermal at its heated temperature, trim code 2
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES
@@ -16,10 +16,10 @@ rt0 low ctl_t0 1k
 rt1 high ctl_t1 1k
 rt2 low ctl_t2 1k
 
-* PHOTODIODE DC, shared by the three copies
+* PHOTODIODE DC, shared by the two copies
 .param iin=20u
 
-* LEVEL SHIFTERS shared by the copies
+* LEVEL SHIFTERS shared by the two open loops
 xls_pd ctl_pd pd_h pdb_h vddd vcc 0 kakora_ls
 xls_pre ctl_pre pre_h preb_h vddd vcc 0 kakora_ls
 xls_slow ctl_slow slow_h slowb_h vddd vcc 0 kakora_ls
@@ -35,8 +35,7 @@ iphn 0 pdn dc {iin}
 cpdn pdn 0 19f
 xfn pdn injn outpn outnn ibn pd_h pdb_h pre_h t0_h t1_h t2_h vcc 0 kakora_front
 xon outpn outnn retn slow_h slowb_h pre_h pd_h ibn vcc 0 kakora_ocl
-lbn retn injsn 1g
-vsn injsn injn 0
+lbn retn injn 1g
 cbn retn retnx 1
 vbn retnx 0 0
 itn 0 injn dc 0 ac 1
@@ -57,31 +56,12 @@ rloadf outpf outnf 100
 cloadpf outpf 0 100f
 cloadnf outnf 0 100f
 
-* FRONT END WITH THE LOOP OPEN AT DC
-* fd copies the normal loop's injection, so this copy sits at the closed loop's operating point,
-* and itd adds the step. Its own loop only loads the bias's ib_ocl output.
-iphd 0 pdd dc {iin}
-cpdd pdd 0 19f
-xfd pdd injd outpd outnd ibd pd_h pdb_h pre_h t0_h t1_h t2_h vcc 0 kakora_front
-fd 0 injd vsn 1
-itd 0 injt pwl(0 0 2n 0 2.2n 1u)
-vtd injt injd 0
-xod outpd outnd retd slow_h slowb_h pre_h pd_h ibd vcc 0 kakora_ocl
-vretd retd 0 1.5
-rloadd outpd outnd 100
-cloadpd outpd 0 100f
-cloadnd outnd 0 100f
-
 * The operating point at ss_cold fails to converge without a path from every node to ground and a
 * larger gmin; 1 Tohm and 1 nS move neither crossover nor phase margin
 .options rshunt=1e12 gmin=1e-9
 .control
 set wr_vecnames
 set wr_singlescale
-tran 20p 60n 0 200p
-let front_step = v(outpd) - v(outnd)
-let injected = i(vtd)
-wrdata isothermal_step.txt front_step injected
 ac dec 40 1 100meg
 let tn = -i(vbn)
 let tf = -i(vbf)

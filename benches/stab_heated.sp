@@ -1,4 +1,4 @@
-kakora stab_heated: device temperatures, the front end's step response with self-heating, and the TIA and Cherry-Hooper peaking, trim code 2
+kakora stab_heated: device temperatures and injection current of the closed loop with self-heating, and the TIA and Cherry-Hooper peaking, trim code 2
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES
@@ -18,7 +18,7 @@ rt2 low ctl_t2 1k
 * PHOTODIODE DC
 .param iin=20u
 
-* LEVEL SHIFTERS shared by the loop and the open front end
+* LEVEL SHIFTERS shared by the loop and the lane
 xls_pd ctl_pd pd_h pdb_h vddd vcc 0 kakora_ls
 xls_pre ctl_pre pre_h preb_h vddd vcc 0 kakora_ls
 xls_slow ctl_slow slow_h slowb_h vddd vcc 0 kakora_ls
@@ -26,7 +26,7 @@ xls_t0 ctl_t0 t0_h t0b_h vddd vcc 0 kakora_ls
 xls_t1 ctl_t1 t1_h t1b_h vddd vcc 0 kakora_ls
 xls_t2 ctl_t2 t2_h t2b_h vddd vcc 0 kakora_ls
 
-* NORMAL MODE LOOP, closed, for its injection current
+* NORMAL MODE LOOP, closed, for its device temperatures and its injection current
 iphn 0 pdn dc {iin}
 cpdn pdn 0 19f
 xfn pdn injn outpn outnn ibn pd_h pdb_h pre_h t0_h t1_h t2_h vcc 0 kakora_front
@@ -35,19 +35,6 @@ vsn retn injn 0
 rloadn outpn outnn 100
 cloadpn outpn 0 100f
 cloadnn outnn 0 100f
-
-* FRONT END WITH THE LOOP OPEN AT DC, as in the isothermal deck
-iphd 0 pdd dc {iin}
-cpdd pdd 0 19f
-xfd pdd injd outpd outnd ibd pd_h pdb_h pre_h t0_h t1_h t2_h vcc 0 kakora_front
-fd 0 injd vsn 1
-itd 0 injt pwl(0 0 2n 0 2.2n 1u)
-vtd injt injd 0
-xod outpd outnd retd slow_h slowb_h pre_h pd_h ibd vcc 0 kakora_ocl
-vretd retd 0 1.5
-rloadd outpd outnd 100
-cloadpd outpd 0 100f
-cloadnd outnd 0 100f
 
 * CLOSED LANE for the TIA and Cherry-Hooper responses
 iphoto 0 pd dc {iin} ac 1
@@ -63,10 +50,6 @@ set wr_vecnames
 set wr_singlescale
 op
 write heated_op.raw
-tran 20p 60n 0 200p
-let front_step = v(outpd) - v(outnd)
-let injected = i(vtd)
-wrdata heated_step.txt front_step injected
 ac dec 100 1meg 100g
 let tia = mag(v(xlane.xfront.tia_p) - v(xlane.xfront.tia_n))
 let ch = mag(v(xlane.xfront.ch_p) - v(xlane.xfront.ch_n)) / tia

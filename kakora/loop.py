@@ -66,6 +66,27 @@ def rises(op_raw, copy, instances):
     return found
 
 
+# The closed loop's copy in stab_heated.sp and the open copy in stab_step.sp
+STEP_NODES = {"xfn.": "xf.", "xon.": "xo.", "outpn": "outp", "outnn": "outn", "injn": "inj", "ibn": "ib", "pdn": "pd"}
+
+
+def nodeset(op_raw, thermal=True):
+    """.nodeset lines that start the step deck's copy from the closed loop's heated operating point."""
+    lines = []
+    for name, values in rawfile.read(op_raw).items():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if not match or (match[1].endswith(".t") and not thermal):
+            continue
+        node = match[1]
+        for old, new in STEP_NODES.items():
+            if node == old or (old.endswith(".") and node.startswith(old)):
+                lines.append(f".nodeset v({new}{node[len(old):]})={values[0]:.9g}")
+                break
+    if len(lines) < len(STEP_NODES):
+        raise LoopError(f"{op_raw}: too few node voltages of the closed loop's copy")
+    return "\n".join(lines)
+
+
 def isothermal(netlist_text, temperature_rises):
     """The cells with every npn13G2 at selft=0 and dtemp at its own rise, so that it keeps the heated operating point."""
     lines, cell, count = [], None, 0
@@ -229,27 +250,30 @@ def second_order_overshoot(margin):
 
 
 # THE VIEW
-def view(folder):
-    """Loop gains in both modes on the heated view, and the figures behind them, from the runs in folder."""
+def thermal_part(folder, port):
+    """Electrothermal gain and time constant of one port's path to the output, from its heated and isothermal steps."""
     folder = Path(folder)
-    time, heated_step, heated = step_response(folder / "heated_step.txt")
-    other_time, flat_step, flat = step_response(folder / "isothermal_step.txt")
+    time, heated_step, heated = step_response(folder / f"heated_step_{port}.txt")
+    other_time, flat_step, flat = step_response(folder / f"isothermal_step_{port}.txt")
     if heated * flat <= 0:
-        raise LoopError(f"the heated ({heated:.4g} ohm) and isothermal ({flat:.4g} ohm) steps differ in sign")
+        raise LoopError(f"the heated ({heated:.4g} ohm) and isothermal ({flat:.4g} ohm) steps at {port} differ in sign")
     gain = heated / flat
     count = min(len(time), len(other_time))
     tau, misfit = thermal_response(time[:count], flat_step[:count], heated_step[:count], gain)
     if misfit > FIT_ERROR_LIMIT:
-        raise LoopError(f"one thermal pole misses the heated step by {misfit:.2f}% of its settled value")
+        raise LoopError(f"one thermal pole misses the heated step at {port} by {misfit:.2f}% of its settled value")
+    return {"gain": gain, "tau": tau, "misfit": misfit, "heated_ohm": abs(heated), "isothermal_ohm": abs(flat)}
 
-    frequency, (normal, fast, front) = complex_columns(folder / "loop.txt", ("tn", "tf", "front"))
-    low = np.abs(front[0])
-    if abs(low - abs(flat)) > 0.01 * abs(flat):
-        raise LoopError(f"the isothermal .ac starts at {low:.4g} ohm, its settled step at {abs(flat):.4g} ohm")
-    factor = thermal_factor(frequency, gain, tau)
+
+def view(folder, thermal):
+    """Loop gains in both modes on the heated view, from the isothermal loop run and the inj port's thermal part."""
+    frequency, (normal, fast, front) = complex_columns(Path(folder) / "loop.txt", ("tn", "tf", "front"))
+    # The step's copy is fed the heated loop's injection, the isothermal loops find their own
+    if abs(np.abs(front[0]) - thermal["isothermal_ohm"]) > 0.01 * thermal["isothermal_ohm"]:
+        raise LoopError(f"the isothermal .ac starts at {np.abs(front[0]):.4g} ohm, its settled step at {thermal['isothermal_ohm']:.4g} ohm")
+    factor = thermal_factor(frequency, thermal["gain"], thermal["tau"])
     return {"frequency": frequency, "normal": normal * factor, "fast": fast * factor, "front": front * factor,
-            "front_isothermal": front, "gain": gain, "tau": tau, "misfit": misfit, "heated_ohm": abs(heated),
-            "isothermal_ohm": abs(flat)}
+            "front_isothermal": front, **thermal}
 
 
 def figures(result):
@@ -273,15 +297,38 @@ def figures(result):
     return out
 
 
-def run_view(folder, header, netlist, root, params=None):
-    """Both stab decks: the heated one first for the device temperatures, then the isothermal one."""
+def thermal_runs(folder, header, netlist, root, ports=("inj",)):
+    """The heated closed loop's device temperatures and injection current, the isothermal cells that keep them,
+    and the front end's step at each port with and without self-heating. Returns the isothermal cells' path
+    and each port's thermal part."""
     folder = Path(folder)
-    trim.simulate(compose("benches/stab_heated.sp", header, netlist, root, params), folder, "stab_heated")
-    temperatures = rises(folder / "heated_op.raw", "xfd", front_instances((Path(root) / "spice/kakora_lane.spice").read_text()))
+    trim.simulate(compose("benches/stab_heated.sp", header, netlist, root), folder, "stab_heated")
+    temperatures = rises(folder / "heated_op.raw", "xfn", front_instances((Path(root) / "spice/kakora_lane.spice").read_text()))
+    injection = float(rawfile.read(folder / "heated_op.raw").get("i(vsn)", [np.nan])[0])
+    if not np.isfinite(injection):
+        raise LoopError("heated_op.raw holds no injection current i(vsn)")
     cells = folder / "cells_isothermal.spice"
     cells.write_text(isothermal(Path(netlist).read_text(), temperatures))
-    text = trim.simulate(compose("benches/stab.sp", header, cells, root, params), folder, "stab")
-    return view(folder), text
+    # The open front end's operating point fails at ff_cold with no photocurrent unless it starts from the
+    # closed loop's own
+    guesses = {name: nodeset(folder / "heated_op.raw", thermal=name == "heated") for name in ("heated", "isothermal")}
+    parts = {}
+    for port in ports:
+        steps = {"step_inj": "1u" if port == "inj" else "0", "step_in": "1u" if port == "in" else "0"}
+        for name, cell_file in (("heated", netlist), ("isothermal", cells)):
+            params = {"injection": f"{injection:.9g}", **steps}
+            deck = compose("benches/stab_step.sp", header, cell_file, root, params).replace("\n.control\n", f"\n{guesses[name]}\n.control\n", 1)
+            trim.simulate(deck, folder, f"stab_step_{name}_{port}")
+            (folder / "step.txt").replace(folder / f"{name}_step_{port}.txt")
+        parts[port] = thermal_part(folder, port)
+    return cells, parts
+
+
+def run_view(folder, header, netlist, root):
+    """The stab decks: the thermal runs at inj, then the isothermal loop gains."""
+    cells, parts = thermal_runs(folder, header, netlist, root)
+    text = trim.simulate(compose("benches/stab.sp", header, cells, root), folder, "stab")
+    return view(folder, parts["inj"]), text
 
 
 # CLOSED-LOOP STEP

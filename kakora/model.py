@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 from scipy.special import erfc, erfcinv
 
-from . import eye, noise, table, trim
+from . import eye, loop, noise, table, trim
 
 RATE = 25e9
 BAND = (10e6, 20e9)  # the noise integration band of the noise bench
@@ -197,7 +197,7 @@ class Lane:
     ch: Response
     pa: Response
     buf: Response
-    injection: Response  # inj current to the TIA's output voltage, ohm
+    injection: Response  # inj current to the lane's output voltage, ohm
     ocl: dict  # mode: output voltage to injected current, siemens
     tia_noise: Density  # A^2/Hz at the input
     stage_noise: dict  # stage: V^2/Hz at its input
@@ -206,7 +206,7 @@ class Lane:
         return self.ch(frequency) * self.pa(frequency) * self.buf(frequency)
 
     def loop_gain(self, frequency, mode="normal"):
-        return self.injection(frequency) * self.forward(frequency) * self.ocl[mode](frequency)
+        return self.injection(frequency) * self.ocl[mode](frequency)
 
     def transimpedance(self, frequency, mode="normal"):
         return self.tia(frequency) * self.forward(frequency) / (1 + self.loop_gain(frequency, mode))
@@ -326,23 +326,22 @@ FIT_BAND = (1e6, 60e9)
 LOOP_BAND = (1e3, 200e6)
 
 
-def fit_lane(folder):
-    """Fit every block from the runs in folder. Returns the lane and each fit's worst error."""
+def heated(response, thermal):
+    """A response fitted isothermal, with the electrothermal part (gain - 1) through one pole added exactly:
+    (gain + s tau) / (1 + s tau) is a gain, a zero at gain / (2 pi tau) and a pole at 1 / (2 pi tau)."""
+    gain, tau = thermal["gain"], thermal["tau"]
+    if not gain > 0 or not tau > 0:
+        raise ModelError(f"a thermal part of gain {gain:.4g} and time constant {tau:.4g} s")
+    return Response(response.gain * gain, [*response.zeros, gain / (2 * np.pi * tau)], [*response.poles, 1 / (2 * np.pi * tau)],
+                    list(response.pairs), response.delay)
+
+
+def fit_loop(folder, thermal):
+    """The injection (inj current to the lane's output) and both modes of the offset loop, fitted up to a decade
+    above each mode's crossover on the isothermal runs. Returns the injection on the heated view, the loop and
+    each fit's worst error."""
     folder = Path(folder)
     errors = {}
-    frequency, tia_open = band(*complex_column(folder / "model_tia_ac.txt", "tia"), *FIT_BAND)
-    # Each stage has a self-heating shelf near 30 MHz (npn13G2's thermal time constant is about 5 ns); the
-    # TIA has the CB node's shelf as well
-    tia, errors["tia_db"] = fit_response(frequency, tia_open, zeros=[30e6], poles=[60e6, 60e9],
-                                         pairs=[(25e9, 0.7)], delay=True)
-    stages = {}
-    shapes = {"ch": ([25e6, 150e9], [30e6], [(40e9, 0.9)]), "pa": ([25e6, 20e9], [30e6, 30e9, 60e9], []),
-              "buf": ([25e6, 20e9], [30e6, 30e9, 60e9], [])}
-    for name, (zeros, poles, pairs) in shapes.items():
-        stage_frequency, gain = band(*complex_column(folder / f"model_{name}_ac.txt", "gain"), *FIT_BAND)
-        stages[name], errors[f"{name}_db"] = fit_response(stage_frequency, gain, zeros, poles, pairs, delay=True)
-
-    # The loop's blocks are fitted up to a decade above each mode's crossover
     loop_frequency, injection_run = band(*complex_column(folder / "model_loop_ac.txt", "injn"), *LOOP_BAND)
     injection, errors["injection_db"] = fit_response(loop_frequency, injection_run, zeros=[], poles=[50e6])
     ocl = {}
@@ -350,6 +349,27 @@ def fit_lane(folder):
     ocl["normal"], errors["ocl_normal_db"] = fit_response(normal_frequency, normal, zeros=[], poles=[10.0, 1e6, 3e6])
     fast_frequency, fast = band(*complex_column(folder / "model_loop_ac.txt", "oclf"), LOOP_BAND[0], 60e6)
     ocl["fast"], errors["ocl_fast_db"] = fit_response(fast_frequency, fast, zeros=[10e6], poles=[60e3, 30e6, 60e6])
+    return heated(injection, thermal["inj"]), ocl, errors
+
+
+def fit_lane(folder, thermal):
+    """Fit every block from the isothermal runs in folder, with the thermal parts of the inj and in paths.
+    Returns the lane and each fit's worst error."""
+    folder = Path(folder)
+    errors = {}
+    frequency, tia_open = band(*complex_column(folder / "model_tia_ac.txt", "tia"), *FIT_BAND)
+    # The TIA carries the CB node's shelf, and the whole signal path's electrothermal part on top
+    tia, errors["tia_db"] = fit_response(frequency, tia_open, zeros=[30e6], poles=[60e6, 60e9],
+                                         pairs=[(25e9, 0.7)], delay=True)
+    tia = heated(tia, thermal["in"])
+    stages = {}
+    shapes = {"ch": ([150e9], [], [(40e9, 0.9)]), "pa": ([20e9], [30e9, 60e9], []), "buf": ([20e9], [30e9, 60e9], [])}
+    for name, (zeros, poles, pairs) in shapes.items():
+        stage_frequency, gain = band(*complex_column(folder / f"model_{name}_ac.txt", "gain"), *FIT_BAND)
+        stages[name], errors[f"{name}_db"] = fit_response(stage_frequency, gain, zeros, poles, pairs, delay=True)
+
+    injection, ocl, loop_errors = fit_loop(folder, thermal)
+    errors |= loop_errors
 
     # Noise referred through the closed lane's own TIA response, where the loop's injector adds its share
     chain_frequency, closed_tia = complex_column(folder / "model_chain_ac.txt", "tia")
@@ -374,11 +394,13 @@ def chain_noise(folder):
 
 
 # FIGURES
-def figures(lane, folder, transistor_eye=None):
+def figures(lane, folder, thermal, transistor_eye=None):
     """{name: value} of every printed figure, and the BER curve."""
     out = {}
     model_noise = lane.input_noise()
     spice_noise, frequency, chain = chain_noise(folder)
+    # The chain's own run is isothermal, so it gets the in path's thermal part as the model's TIA does
+    chain = chain * loop.thermal_factor(frequency, thermal["in"]["gain"], thermal["in"]["tau"])
     out["noise_ua"] = model_noise * 1e6
     out["noise_spice_ua"] = spice_noise * 1e6
     out["noise_error_pct"] = 100 * abs(model_noise - spice_noise) / spice_noise
@@ -471,6 +493,29 @@ def plot_ber(curves, path):
 BLOCK_RUNS = ("chain", "ch", "pa", "buf", "loop")
 
 
+def loop_figures(injection, ocl):
+    out = {}
+    lane = Lane(None, Response(1.0), Response(1.0), Response(1.0), injection, ocl, None, {})
+    for mode in ("normal", "fast"):
+        crossing, margin = lane.crossover(mode)
+        suffix = "_fast" if mode == "fast" else ""
+        out[f"loop_fc{suffix}_mhz"] = crossing / 1e6
+        out[f"loop_pm{suffix}_deg"] = margin
+    return out
+
+
+def run_blocks(folder, header, netlist, cells, root, code, temp, names):
+    """The block decks named, on the isothermal cells and at the code. Each must run at the corner's temperature."""
+    for name in names:
+        template = f"benches/model_{name}.sp" if name != "eye" else "benches/model_eye.sp"
+        # The transistor eye is a transient, so it keeps self-heating
+        cell_file = netlist if name == "eye" else cells
+        text = trim.simulate(trim.compose(template, header, cell_file, root, code), folder, Path(template).stem)
+        found = trim.temperatures(text)
+        if not found or any(abs(value - temp) > 1e-6 for value in found):
+            raise ModelError(f"{Path(template).stem}.sp ran at {', '.join(f'{value:g}' for value in found) or 'no'} C, not at {temp:g} C")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the block benches, fit the model and print its figures.")
     parser.add_argument("--header", required=True, help="the corner's models, temperature and parameters")
@@ -478,28 +523,41 @@ def main(argv=None):
     parser.add_argument("--folder", required=True, help="where the decks run and write")
     parser.add_argument("--temp", type=float, required=True, help="the corner's temperature, C")
     parser.add_argument("--step", default="benches/step.sp", help="template of the trim search")
-    parser.add_argument("--eye", default="benches/model_eye.sp", help="the transistor eye's template")
+    parser.add_argument("--loop", action="store_true", help="the offset loop's blocks alone, at code 2")
     args = parser.parse_args(argv)
     root, folder = Path.cwd(), Path(args.folder)
     try:
-        code, _, _ = trim.search(folder, args.header, args.netlist, root, args.step)
-        for template in [f"benches/model_{name}.sp" for name in BLOCK_RUNS] + [args.eye]:
-            name = Path(template).stem
-            text = trim.simulate(trim.compose(template, args.header, args.netlist, root, code), folder, name)
-            found = trim.temperatures(text)
-            if not found or any(abs(value - args.temp) > 1e-6 for value in found):
-                raise ModelError(f"{name}.sp ran at {', '.join(f'{value:g}' for value in found) or 'no'} C, not at {args.temp:g} C")
-        lane, errors = fit_lane(folder)
-        time, signal = table.pair(folder / "model_eye.txt", "vdiff")
-        transistor = eye.opening(time, signal, eye.prbs7(254 + 16), 1 / RATE, 127 / RATE)["eye"]
-        values, curve = figures(lane, folder, transistor)
-    except (OSError, ModelError, trim.TrimError, table.WaveformError, eye.EyeError, noise.NoiseError) as error:
+        if args.loop:
+            cells, thermal = loop.thermal_runs(folder, args.header, args.netlist, root)
+            run_blocks(folder, args.header, args.netlist, cells, root, 2, args.temp, ["loop"])
+            injection, ocl, errors = fit_loop(folder, thermal)
+            values = loop_figures(injection, ocl)
+        else:
+            code, _, _ = trim.search(folder, args.header, args.netlist, root, args.step)
+            cells, thermal = loop.thermal_runs(folder, args.header, args.netlist, root, ("inj", "in"))
+            run_blocks(folder, args.header, args.netlist, cells, root, code, args.temp, [*BLOCK_RUNS, "eye"])
+            lane, errors = fit_lane(folder, thermal)
+            time, signal = table.pair(folder / "model_eye.txt", "vdiff")
+            transistor = eye.opening(time, signal, eye.prbs7(254 + 16), 1 / RATE, 127 / RATE)["eye"]
+            values, curve = figures(lane, folder, thermal, transistor)
+    except (OSError, ModelError, loop.LoopError, trim.TrimError, table.WaveformError, eye.EyeError, noise.NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    for port, part in thermal.items():
+        print(f"thermal part at {port}: gain {part['gain']:.4f}, time constant {part['tau'] * 1e9:.3f} ns, misfit {part['misfit']:.3f}%")
+    if args.loop:
+        print(f"  injection: {injection.describe()}")
+        for mode, response in ocl.items():
+            print(f"  ocl {mode}: {response.describe()}")
+        for name, value in errors.items():
+            print(f"fit_{name} = {value:.4f}")
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     write_parameters(lane, errors, folder / "model.json")
     np.savetxt(folder / "ber.txt", curve, header="oma_ua ber", comments="")
     plot_ber([(os.environ.get("SIGNOFF_CORNER", "model"), curve)], folder / "ber.png")
-    print("model blocks, fitted to their runs")
+    print("model blocks, fitted to their isothermal runs with the thermal parts added")
     for name in ("tia", "ch", "pa", "buf", "injection"):
         print(f"  {name}: {getattr(lane, name).describe()}")
     for mode, response in lane.ocl.items():

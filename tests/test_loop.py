@@ -245,3 +245,42 @@ def test_compose_gives_way_to_the_header(tmp_path):
     assert ".param iin=20u" in loop.compose(template, header, tmp_path / "cells.spice", tmp_path)
     with pytest.raises(loop.LoopError):
         loop.compose(template, header, tmp_path / "cells.spice", tmp_path, {"speed": 1})
+
+
+def test_nodeset_starts_the_open_copy_from_the_closed_one(tmp_path):
+    names = ["v(xfn.xtia.c1)", "v(outpn)", "v(outnn)", "v(injn)", "v(ibn)", "v(pdn)", "v(xon.vint)", "v(xfn.xtia.xq3.t)",
+             "v(xlane.xfront.c1)", "i(vsn)"]
+    write_raw(tmp_path / "op.raw", names, [2.1, 2.2, 2.3, 1.4, 0.9, 0.8, 1.7, 9.0, 5.0, 2e-5])
+    lines = loop.nodeset(tmp_path / "op.raw").split("\n")
+    assert ".nodeset v(xf.xtia.c1)=2.1" in lines and ".nodeset v(outp)=2.2" in lines and ".nodeset v(inj)=1.4" in lines
+    assert ".nodeset v(xo.vint)=1.7" in lines and ".nodeset v(xf.xtia.xq3.t)=9" in lines
+    assert not any("xlane" in line or "vsn" in line for line in lines)
+    assert not any(line.endswith(".t)=9") for line in loop.nodeset(tmp_path / "op.raw", thermal=False).split("\n"))
+    write_raw(tmp_path / "other.raw", ["v(xlane.xfront.c1)"], [5.0])
+    with pytest.raises(loop.LoopError):
+        loop.nodeset(tmp_path / "other.raw")
+
+
+def write_loop(path, front_ohm):
+    frequency = np.logspace(0, 8, 321)
+    front = -front_ohm / (1 + 1j * frequency / 50e6)
+    normal = integrator_and_pole(3e5, 2e6, frequency)
+    fast = integrator_and_pole(1e7, 60e6, frequency)
+    rows = ["frequency tn_re tn_im tf_re tf_im front_re front_im"]
+    rows += [f"{f:.8e} {a.real:.8e} {a.imag:.8e} {b.real:.8e} {b.imag:.8e} {c.real:.8e} {c.imag:.8e}" for f, a, b, c in zip(frequency, normal, fast, front)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_view_raises_the_loop_gain_below_the_thermal_pole(tmp_path):
+    write_loop(tmp_path / "loop.txt", 4600.0)
+    result = loop.view(tmp_path, {"gain": 1.4, "tau": 7e-9, "isothermal_ohm": 4600.0})
+    flat = integrator_and_pole(3e5, 2e6, result["frequency"])
+    assert abs(result["normal"][0]) == pytest.approx(1.4 * abs(flat[0]), rel=1e-6)
+    assert loop.crossover(result["frequency"], result["normal"])[0] > 1.3 * loop.crossover(result["frequency"], flat)[0]
+    assert loop.pole(result["frequency"], result["front_isothermal"]) == pytest.approx(50e6, rel=5e-3)
+
+
+def test_view_of_an_ac_run_that_disagrees_with_the_step_fails(tmp_path):
+    write_loop(tmp_path / "loop.txt", 4000.0)
+    with pytest.raises(loop.LoopError):
+        loop.view(tmp_path, {"gain": 1.4, "tau": 7e-9, "isothermal_ohm": 4600.0})

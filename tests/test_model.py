@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from kakora import model, table
+from kakora import loop, model, table
+
+THERMAL = {"inj": {"gain": 1.3, "tau": 7e-9}, "in": {"gain": 1.25, "tau": 6.5e-9}}
 
 
 def flat(gain=1.0):
@@ -101,6 +103,13 @@ def test_closed_loop_takes_out_dc():
     assert abs(lane.transimpedance(1e9)) == pytest.approx(1000, rel=1e-3)
 
 
+def test_loop_gain_leaves_out_the_stages():
+    # The injection runs from inj to the lane's output, so the stages' gain is in it already
+    lane = simple_lane(model.Response(1000.0), ocl_gain=2e5 / 1000)
+    lane.ch = model.Response(10.0)
+    assert lane.crossover("normal")[0] == pytest.approx(2e5, rel=1e-3)
+
+
 def test_no_crossover_fails():
     lane = simple_lane(model.Response(1000.0), ocl_gain=1e-12)
     with pytest.raises(model.ModelError):
@@ -108,6 +117,53 @@ def test_no_crossover_fails():
 
 
 # FITS
+def test_heated_response_is_the_isothermal_one_times_the_thermal_part():
+    flat = model.Response(-4000.0, poles=[50e6])
+    frequency = np.logspace(3, 9, 50)
+    expected = flat(frequency) * loop.thermal_factor(frequency, 1.39, 7e-9)
+    assert np.allclose(model.heated(flat, {"gain": 1.39, "tau": 7e-9})(frequency), expected, rtol=1e-9)
+    assert abs(model.heated(flat, {"gain": 1.39, "tau": 7e-9})(1.0)) == pytest.approx(4000 * 1.39, rel=1e-6)
+
+
+def test_heated_response_of_a_garbled_thermal_part_fails():
+    with pytest.raises(model.ModelError):
+        model.heated(model.Response(1.0), {"gain": -1.2, "tau": 7e-9})
+    with pytest.raises(model.ModelError):
+        model.heated(model.Response(1.0), {"gain": 1.2, "tau": 0.0})
+
+
+def write_loop_runs(path, unity_normal, unity_fast, injection=-4000.0, cb_pole=50e6):
+    frequency = np.logspace(3, 8.5, 221)
+    s = 2j * np.pi * frequency
+    front = injection / (1 + s / (2 * np.pi * cb_pole))
+    # ocl = K / s with the loop gain front(0) K / s crossing at the unity frequency, a pole or two above
+    normal = 2 * np.pi * unity_normal / (injection * s) / (1 + s / (2 * np.pi * 2e6))
+    fast = 2 * np.pi * unity_fast / (injection * s) / (1 + s / (2 * np.pi * 150e6))
+    write_complex(path, ["injn", "injf", "ocln", "oclf"], frequency, {"injn": front, "injf": front, "ocln": normal, "oclf": fast})
+
+
+def test_fit_loop_gives_the_crossovers_of_its_runs(tmp_path):
+    write_loop_runs(tmp_path / "model_loop_ac.txt", 300e3, 8e6)
+    injection, ocl, errors = model.fit_loop(tmp_path, {"inj": {"gain": 1.0 + 1e-9, "tau": 7e-9}})
+    assert max(errors.values()) < 0.05
+    figures = model.loop_figures(injection, ocl)
+    assert figures["loop_fc_mhz"] == pytest.approx(0.3, rel=0.02)
+    assert figures["loop_fc_fast_mhz"] == pytest.approx(8.0 / np.sqrt(1 + (8 / 50) ** 2), rel=0.03)
+
+
+def test_fit_loop_follows_the_thermal_gain(tmp_path):
+    write_loop_runs(tmp_path / "model_loop_ac.txt", 300e3, 8e6)
+    flat = model.loop_figures(*model.fit_loop(tmp_path, {"inj": {"gain": 1.0 + 1e-9, "tau": 7e-9}})[:2])
+    warm = model.loop_figures(*model.fit_loop(tmp_path, {"inj": {"gain": 1.4, "tau": 7e-9}})[:2])
+    # Far below the thermal pole the loop gain rises 1.4 times, so the normal crossover does too
+    assert warm["loop_fc_mhz"] == pytest.approx(1.4 * flat["loop_fc_mhz"], rel=0.01)
+    assert flat["loop_fc_fast_mhz"] < warm["loop_fc_fast_mhz"] < 1.4 * flat["loop_fc_fast_mhz"]
+    assert warm["loop_pm_fast_deg"] < flat["loop_pm_fast_deg"]
+
+
+def test_fit_loop_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(table.WaveformError):
+        model.fit_loop(tmp_path, THERMAL)
 def test_fit_recovers_a_known_response():
     frequency = np.logspace(6, 10.7, 150)
     truth = model.Response(-900.0, zeros=[25e6], poles=[45e6, 30e9], pairs=[(20e9, 0.85)], delay=0.3e-12)
@@ -199,7 +255,7 @@ def write_complex(path, names, frequency, values):
 
 def test_missing_block_run_fails(tmp_path):
     with pytest.raises(table.WaveformError):
-        model.fit_lane(tmp_path)
+        model.fit_lane(tmp_path, THERMAL)
 
 
 def test_garbled_block_run_fails(tmp_path):
@@ -209,14 +265,14 @@ def test_garbled_block_run_fails(tmp_path):
     lines[10] = lines[10].replace("e+", "x+", 1)
     (tmp_path / "model_tia_ac.txt").write_text("\n".join(lines))
     with pytest.raises(table.WaveformError):
-        model.fit_lane(tmp_path)
+        model.fit_lane(tmp_path, THERMAL)
 
 
 def test_block_run_without_its_columns_fails(tmp_path):
     frequency = np.logspace(6, 11, 40)
     write_complex(tmp_path / "model_tia_ac.txt", ["gain"], frequency, {"gain": 900 / (1 + 1j * frequency / 2e10)})
     with pytest.raises(model.ModelError):
-        model.fit_lane(tmp_path)
+        model.fit_lane(tmp_path, THERMAL)
 
 
 def test_parameters_round_trip(tmp_path):
