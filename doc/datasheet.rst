@@ -175,8 +175,11 @@ Frequency response
 
 The transimpedance at the selected code, from the ac bench at each corner. Below about 50 MHz the
 transimpedance falls by about 6 dB: CB's shelf, where the unused input is no longer AC-grounded,
-and the shelves of the stages' self-heating. The sweep starts at 1 MHz, above the offset loop's
-crossover (about 200 kHz), below which the loop takes out the response.
+and the shelves of the stages' self-heating. The plot is ngspice's .ac, whose self-heating below
+about 30 MHz has the wrong sign: with the electrothermal part taken from a transient, as the stab
+bench and the model take it, the gain below 20 MHz is 1.16 to 1.39 times higher over the corners.
+The sweep starts at 1 MHz, above the offset loop's crossover (about 200 kHz), below which the loop
+takes out the response.
 
 .. image:: datasheet_response.png
 
@@ -203,12 +206,15 @@ Model and sensitivity
 =====================
 
 kakora/model.py describes the lane by its equations: each stage as gain, zeros, poles and a delay,
-fitted to a run of that stage alone into its real load; the TIA with its CB shelf and each stage
-with the shelf of npn13G2's self-heating near 30 MHz; the input-referred noise density of each stage;
-and the offset loop as the TIA's transimpedance from inj times the forward stages times the loop
-block's transadmittance, in each mode. The model bench (benches/model_*.sp) runs the trim search,
-the block runs, the lane's .noise and the transistor eye at the selected code, fits the model and
-prints its figures at each corner.
+fitted to a run of that stage alone into its real load; the TIA with its CB shelf; the
+input-referred noise density of each stage; and the offset loop as the front end's transimpedance
+from inj to the output times the loop block's transadmittance, in each mode. The block runs are
+isothermal, every npn13G2 held at the temperature that self-heating gives it, and the electrothermal
+part of each path is added as one zero and one pole, measured from the front end's step with and
+without self-heating (the same runs as the stab bench): the in path's on the TIA, the inj path's
+on the loop. The model bench (benches/model_*.sp) runs the trim search, the block runs, the lane's
+.noise and the transistor eye at the selected code, fits the model and prints its figures at each
+corner. The model_loop bench runs the loop's blocks alone for the model's fast crossover.
 
 The model's integrated input noise agrees with the lane's .noise within 1.5%, and its PRBS-7 eye
 with a transistor eye within 8 mV (3%). That transistor eye is the model bench's own run, one
@@ -221,12 +227,10 @@ OMA and sigma the output noise from 10 MHz to 20 GHz. The sensitivity is the OMA
 
 .. image:: datasheet_ber.png
 
-The model's level drop over the PRBS-31 run of 31 ones is larger than the droop bench's over 31
-identical bits (at most 0.94 dB, in the table). The model takes the stages' self-heating shelves
-from .ac, and a step response computed from the lane's own .ac drops 1.43 dB at tt where the
-transistor transient drops 0.92 dB; with self-heating switched off both give 1.08 dB. The design
-failure notes keep the record. The model's PRBS-31 eye and sensitivity therefore err on the safe
-side.
+The model's level drop over the PRBS-31 run of 31 ones is 0.73 dB at tt (model bench at b256d7e),
+against 0.68 dB over 31 identical bits in the droop bench's transient. The model used to take the
+stages' self-heating from .ac, which shows it with the wrong sign, and then gave 1.49 dB; the
+design failure notes keep the record.
 
 Wake-up
 =======
@@ -277,8 +281,8 @@ the fourth rising clock edge after wake rises, and ready rises 28 cycles after t
      - 1
 
 During BIAS the bias block boosts its outputs and pre closes a switch that precharges CB, so the
-TIA never switches fully. FAST holds the loop at a crossover of 4.5 to 21 MHz (at 0 to 50 uA over
-the corners, from the stab bench in the same run) for 160 ns; HOLD lets the loop settle in the slow mode before ready. The waveform is
+TIA never switches fully. FAST holds the loop at a crossover of 6.5 to 30 MHz (at 0 to 50 uA over
+the corners, from the stab bench at b256d7e) for 160 ns; HOLD lets the loop settle in the slow mode before ready. The waveform is
 the wake bench at tt with 20 uA of mean photocurrent, from the request through ready:
 
 .. image:: datasheet_wake.png

@@ -198,3 +198,31 @@ covered by a bench or row.
      - The model-moving fault sits in the offset loop, which stays schematic: the integrating
        capacitor entered ten times too large.
      - rows loop_fc_fast and model_fc_fast, faults integrator_cap_10x and integrator_cap_10x_model
+
+Review of the signed-off lane
+-----------------------------
+
+The signed-off lane was run under conditions that no row judged. Each case below was seen in a
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - npn13G2's self-heating is wrong in .ac below its thermal pole: kakora_front at tt gives
+       5720 ohm from DC and 3717 ohm from .ac at 100 kHz, and the stab bench at ff_cold and 50 uA
+       reported 83.5 deg of fast-mode margin. The model fitted the same shelf of the wrong sign.
+     - loop rows misreported by about 20 deg
+     - The stab bench takes the loop gain isothermal at each device's heated temperature and adds
+       the electrothermal part measured from the front end's step with and without self-heating.
+       The model's blocks take the same view. On it the fast margin at ff_cold and 50 uA is
+       48.8 deg and the model's PRBS-31 level drop at tt is 0.73 dB.
+     - rows loop_pm, loop_pm_fast, loop_fc_fast and their rows at 0 and 50 uA; loop_step and
+       loop_step_fast (closed-loop steps at ff_cold); model_fc_fast; tests/test_loop.py and
+       tests/test_model.py

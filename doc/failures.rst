@@ -158,16 +158,28 @@ FAST was too short at 50 uA
    270 ns.
 
 The fast crossover against the CB pole (open)
-   The fast crossover must stay between 4 MHz and a third of the CB pole. On the extracted TIA
-   it spans 4.49 MHz (ss_hot, 0 uA) to 20.75 MHz (ff_cold, 50 uA), while the shelf pole fitted
-   from the stab bench's TIA response is 39.1 MHz at ss_hot, 46.4 MHz at tt and 57.5 MHz at
-   ff_cold, so at the ff corners and 50 uA the crossover is the pole over 2.8 to 2.9. The
-   crossover rises 1.75 times from 0 to 50 uA because the injection device's transconductance
-   follows its current. Running the injection at 100 uA (sink 40 um, source 100 um) cut the
-   spread to 3.5 times and met the window (4.9 to 16.9 MHz on an earlier layout), but its larger
-   transconductance raised the FAST to HOLD step, and the offset at ready at ss_hot and 50 uA
-   rose to 16 mV, so that change was taken back. A degenerated injection source costs the fast
-   OTA its output range.
+   The fast crossover must stay between 4 MHz and a third of the CB pole at every corner and at 0,
+   20 and 50 uA. On the stab bench's heated view it spans 6.48 MHz (ss_hot, 0 uA) to 30.4 MHz
+   (ff_cold, 50 uA), while the CB pole, the -3 dB point of the isothermal front end from inj, is
+   37.5 to 38.9 MHz at the ss corners, 45 MHz at tt and 55 MHz at the ff corners. The pole over the
+   crossover is 1.80 at ff_cold and 50 uA, and under 3 at 8 of the 15 points (stab bench at
+   b256d7e, every corner at 0, 20 and 50 uA). The crossover rises 1.4 to 1.8 times from 0 to 50 uA
+   because the injection device's transconductance follows its current, and 3.4 times from ss_hot
+   to ff_cold at 0 uA, against 1.4 times for the pole. Three attempts, none kept:
+
+   - Injection at 100 uA (sink 40 um, source 100 um), on the .ac view and an earlier layout: the
+     spread fell to 3.5 times (4.9 to 16.9 MHz), but the FAST to HOLD step grew and the offset at
+     ready at ss_hot and 50 uA rose to 16 mV.
+   - Sink and source three times wider (120 uA) and CINT twice as large: 34.6 MHz at tt and 0 uA.
+     The larger CINT does not lower the crossover, which sits near the zero that 1/gm(MREP) puts
+     in series with CINT (see below), and the larger transconductance raises it.
+   - The fast OTA's tail cut from 32 to 18 um: 4.29 MHz at ss_hot and 0 uA, at the 4 MHz limit,
+     and 22.3 MHz at ff_cold and 50 uA, the pole over 2.46.
+
+   A degenerated injection source costs the fast OTA its output range. What the window needs is a
+   fast crossover that follows the CB pole over the corners and no longer follows the input
+   current: a proportional path set by a ratio of matched devices, and an injection
+   transconductance that does not scale with the photocurrent.
 
 Folded resistors read high after extraction
    rsil has no bent PCell, so each load is drawn as series segments, and each segment adds its
@@ -202,15 +214,48 @@ Seven lane copies in one deck took a minute for each operating point
    whole lane, each stage alone, the loop opened) solves each operating point in 1 to 2 s, and all
    block runs together take about 40 s.
 
-Self-heating acts differently in .ac and in a transient (open)
-   The model's level drop over the PRBS-31 run of 31 ones is about 1.5 dB at tt, against 0.68 dB at
-   tt and at most 0.94 dB over the corners in the droop bench, which is a transient. The difference is not the model's fit: a step response
-   computed from the lane's own .ac (model_chain at tt, code 4) gives 1.43 dB from the third bit to
-   the 31st, the fitted model 1.46 dB, and the droop deck with a 2 uA step on the transistors
-   0.92 dB. With self-heating switched off (selft=0 on every npn13G2 instance, in a copy of the
-   cells), the .ac gives 1.08 dB and the transient 1.08 dB. So npn13G2's thermal network lowers the
-   gain below about 30 MHz by 2.5 dB in .ac (its Rth Cth is about 5 ns), but in a transient it lowers
-   the gain from the first bit and lifts it later, the opposite of a shelf. These runs were made by
-   hand on scratch copies of the decks and cells, at tt only. Which view matches the silicon is
-   not known here. The model keeps the .ac view, which gives the larger drop and a smaller PRBS-31
-   eye, so its sensitivity errs on the safe side; the droop row stays on the transient.
+Self-heating acts differently in .ac and in a transient
+   npn13G2's self-heating network (selft=1, the kit's default) is wrong in ngspice's .ac below its
+   thermal pole. At ff_cold and 50 uA the front end's transresistance from inj to the output is
+   6455 ohm from a DC difference and 6452 ohm from a transient step, 4635 ohm with every npn13G2 at
+   selft=0 and held at its own heated temperature (dtemp), 4896 ohm at selft=0 and ambient, and
+   3429 ohm from .ac at 1 kHz. The electrothermal part raises the low-frequency gain 1.39 times, and
+   .ac shows it lowered. So the stab bench's crossovers and margins were reported about 25 deg high
+   in fast mode at that corner (83.5 against 48.8 deg), and the model fitted a shelf of the wrong
+   sign.
+
+   The stab bench (a command bench, kakora/loop.py) now takes the loop gain from .ac with every
+   npn13G2 isothermal at the temperature that the closed loop's heated operating point gives it, and
+   multiplies it by the electrothermal part, 1 + (g - 1) / (1 + s tau). g is the ratio of the front
+   end's settled step responses from inj with and without self-heating, and tau is fitted to the
+   heated step from the isothermal one. tau is not rth x cth (about 5.2 ns): the fit gives 6.2 ns at
+   ss_hot, 6.6 ns at tt and 7.15 ns at ff_cold, because the devices' own electrothermal feedback
+   slows the thermal pole, and one pole misses the heated step by at most 0.17% of its settled
+   value. The CB pole is read on the isothermal front end, since it is an electrical pole.
+
+   The view was held against a closed-loop transient at ff_cold and 50 uA (bench loop_step): the
+   injection's answer to a 1 uA step at inj overshoots 19.4% in fast mode, where the view predicts
+   19.0% (19.4% from its 48.8 deg margin as a second-order loop), and 16.9% in normal mode against
+   15.0% (15.1%). The old .ac view predicted 2.0% and 3.3%.
+
+   The model takes its blocks from the same isothermal runs and adds each path's electrothermal
+   part as an exact zero and pole: the inj path's on the injection, the in path's (from a step at
+   the photocurrent input) on the TIA. At tt its level drop over the PRBS-31 run of 31 ones is
+   0.73 dB, against 0.68 dB from the droop bench's transient, where the .ac view gave 1.49 dB.
+
+The front end's step at ff_cold with no photocurrent
+   The open front end of the step deck, fed the closed loop's injection as a fixed current, found no
+   operating point at ff_cold and 0 uA: the bias's diode Q1 stalled with its self-heating network.
+   The deck now starts from the heated closed loop's own node voltages (.nodeset). The step first
+   ran in the deck that also holds the opened loops (1 GH and 1 F), and its transient stopped on a
+   timestep too small at ss_cold on the control logic of the normal-mode loop, so the step has a
+   deck of its own.
+
+The integrating capacitor sets the fast crossover only in part
+   CINT runs from vint to vref, the gate of the diode-connected replica MREP, so 1/gm(MREP) sits in
+   series with CINT. In fast mode this puts a zero near gm(MREP) / (2 pi CINT), 10.2 MHz at tt in the
+   model's fit of the loop block (model_loop bench), and near the fast crossover the loop is largely
+   proportional: T is about Gm(fast OTA) x gm(MINJ) / gm(MREP)
+   times the front end's transresistance. With the integrator fault planted (CINT ten times too
+   large) the fast crossover falls only to 4.21 MHz at ss_cold and 20 uA (from 11.2 MHz), which
+   meets loop_fc_fast there, and to 1.76 MHz at ss_hot, where the row catches it.

@@ -1,4 +1,4 @@
-"""Offset loop gain, crossovers and phase margins, with npn13G2's self-heating taken from DC and a transient."""
+"""Offset loop gain, crossovers and phase margins, with npn13G2's self-heating taken from a transient step."""
 
 import argparse
 import re
@@ -11,7 +11,7 @@ from scipy.signal import lfilter
 
 from . import rawfile, table, trim
 
-STEP_START = 2e-9  # the front end's test step in both stab decks begins here
+STEP_START = 2e-9  # the test step in stab_step.sp begins here
 STEP_EDGE = 0.2e-9
 FIT_ERROR_LIMIT = 2.0  # percent of the settled step
 SETTLED = 2e-3  # largest change over the last tenth of a step run, of its settled value

@@ -54,8 +54,17 @@ CI runs at 852e249 and 5749e10.
 Four planted faults come with the parts they test: a TIA feedback resistor left unwired in the
 layout (caught by LVS of the TIA), the bias start-up device that never fires (caught by bias_wake),
 the offset loop's integrating capacitor entered ten times too large (caught by loop_fc_fast on the
-transistors and by model_fc_fast, the model's fast crossover), and the sequencer's FAST state one
-cycle short (caught by seq_bench). The fast crossover against the CB pole, and the forward bias
+transistors and by model_fc_fast, the model's fast crossover from the short model_loop bench), and
+the sequencer's FAST state one cycle short (caught by seq_bench).
+
+npn13G2's self-heating is wrong in ngspice's .ac below its thermal pole, so the stab bench takes
+the offset loop's gain isothermal, each device at its heated temperature, and adds the
+electrothermal part measured from the front end's step with and without self-heating
+(`kakora/loop.py`). The model's blocks take the same view. The loop_step bench holds it against a
+closed-loop transient at ff_cold and 50 uA: 19.4% overshoot in fast mode against 19.0% predicted,
+16.9% in normal mode against 15.0%. On this view every phase margin is at least 48.8 deg, but the
+fast crossover reaches 30.4 MHz at ff_cold and 50 uA, the CB pole over 1.80 where the plan asks
+for 3, and that window stays open. The fast crossover against the CB pole, and the forward bias
 during wake-up, are written down in [Design failures](doc/failures.rst), the review's findings and
 their repairs in [Design review](doc/design_review.rst), and the crossings that the locked corners
 leave out, run by `make crossed` outside CI, in [Crossed corners](doc/crossed.rst).
