@@ -1,4 +1,4 @@
-"""Peaking trim: the lane's step response at each code, and the fastest code whose overshoot stays within the limit."""
+"""Peaking trim: the lane's step response at each code, and the code that opens its eye the most."""
 
 import argparse
 import re
@@ -11,8 +11,12 @@ import numpy as np
 from . import table
 
 CODES = tuple(range(8))
-OVERSHOOT_LIMIT = 10.0  # percent
-REFERENCE = (240e-12, 340e-12)  # after the step, before the CB shelf's drift grows
+BIT = 40e-12  # 25 Gb/s
+APERTURE = 4e-12  # each side of the sampling instant, 0.1 UI
+TIE = 0.01  # eyes closer than this fraction of the best are equal
+SETTLED = 200e-12  # after the step, where the settled level's line is fitted
+RECORD_BITS = 9  # bits of the step response the run must hold, for the post-cursors
+RESOLUTION = 0.25e-12
 LEAST_GAIN = 100.0  # ohm, below which the lane did not amplify the step
 SEARCH_SUPPLIES = {"vcc": 2.5, "vddd": 1.2}
 SEARCH_TEMP = 27.0
@@ -25,36 +29,72 @@ class TrimError(Exception):
     """A simulation or a step response that can't give a code."""
 
 
-def step_figures(time, signal, current, reference=REFERENCE, least=LEAST_GAIN):
-    """10-90% rise and overshoot of a step response, both against the mean level in the reference window.
+def step_figures(time, signal, current, bit=BIT, aperture=APERTURE):
+    """Rise, overshoot and pulse-response eye of a step response.
 
-    The step's instant is the midpoint of the input current's edge.
+    The step's instant is the midpoint of the input current's edge. The settled level is a line fitted
+    to the response from SETTLED after the step to the end of the run, so that the slow droop on CB's
+    shelf neither lifts the overshoot nor shrinks the amplitude. Rise (10-90%) and overshoot are taken
+    against that line at the time of the peak. The eye figures are in ohm, from pulse_eye.
     """
     time, signal, current = (np.asarray(values, float) for values in (time, signal, current))
     if not len(time) == len(signal) == len(current) or len(time) < 16:
         raise TrimError("too few samples")
-    if not (np.all(np.isfinite(signal)) and np.all(np.isfinite(current))):
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal)) and np.all(np.isfinite(current))):
         raise TrimError("the waveform holds non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise TrimError("the time does not rise monotonically")
     low, high = current[0], current[-1]
     if not high > low:
         raise TrimError("the input current holds no rising step")
     begin = _crossing(time, current, low + 0.01 * (high - low), 0)
     step = _crossing(time, current, (low + high) / 2, 0)
-    if time[-1] < step + reference[1]:
-        raise TrimError(f"the run ends {(time[-1] - step) * 1e12:.0f} ps after the step, before the reference window")
+    if time[-1] < step + max(RECORD_BITS * bit, SETTLED + 2 * bit):
+        raise TrimError(f"the run ends {(time[-1] - step) * 1e12:.0f} ps after the step, "
+                        f"too short for the eye's post-cursors and the settled level")
 
     base = float(np.mean(signal[time < begin]))
-    grid = np.linspace(step + reference[0], step + reference[1], 101)
-    level = float(np.mean(np.interp(grid, time, signal)))
-    amplitude = level - base
-    if amplitude < least * (high - low):
-        raise TrimError(f"the output moved {amplitude * 1e3:.4g} mV for a {(high - low) * 1e6:.4g} uA step, "
-                        f"less than {least:g} ohm: the lane did not amplify it, or it is inverted")
-
+    late = time >= step + SETTLED
+    slope, offset = np.polyfit(time[late], signal[late], 1)
     start = int(np.searchsorted(time, begin))
+    peak = start + int(np.argmax(signal[start:]))
+    level = slope * time[peak] + offset
+    amplitude = level - base
+    if amplitude < LEAST_GAIN * (high - low):
+        raise TrimError(f"the output moved {amplitude * 1e3:.4g} mV for a {(high - low) * 1e6:.4g} uA step, "
+                        f"less than {LEAST_GAIN:g} ohm: the lane did not amplify it, or it is inverted")
+
     rise = _crossing(time, signal, base + 0.9 * amplitude, start) - _crossing(time, signal, base + 0.1 * amplitude, start)
-    overshoot = 100 * (float(signal[start:].max()) - level) / amplitude
-    return {"rise": rise, "overshoot": overshoot, "amplitude": amplitude}
+    overshoot = 100 * (float(signal[peak]) - level) / amplitude
+    height, eye = pulse_eye(time, (signal - base) / (high - low), bit, aperture)
+    return {"rise": rise, "overshoot": overshoot, "amplitude": amplitude, "height": height, "eye": eye}
+
+
+def pulse_eye(time, step, bit=BIT, aperture=APERTURE, resolution=RESOLUTION):
+    """(height, eye) of the pulse response that a step response gives, in the step's unit.
+
+    The pulse is the step less itself one bit later. At each sampling instant within half a bit of
+    the pulse's peak, the eye is the main cursor less the magnitudes of every other cursor that the
+    run holds (peak distortion: the worst pattern). height is that eye at the best instant, and eye
+    the largest opening that holds over the instant plus or minus the aperture. Cursors past the end
+    of the run (the CB shelf's slow tail) are left out, which every code shares.
+    """
+    grid = np.arange(time[0], time[-1], resolution)
+    response = np.interp(grid, time, step)
+    pulse = response - np.interp(grid - bit, time, step, left=0.0)
+    period = int(round(bit / resolution))
+    peak = int(np.argmax(pulse))
+    instants = np.arange(peak - period // 2, peak + period - period // 2)
+    if instants[0] < 0 or instants[-1] >= len(pulse):
+        raise TrimError("the pulse's peak lies within half a bit of the run's ends")
+    eyes = np.empty(len(instants))
+    for number, instant in enumerate(instants):
+        cursors = pulse[instant % period::period]
+        main = pulse[instant]
+        eyes[number] = main - (np.sum(np.abs(cursors)) - abs(main))
+    width = int(round(aperture / resolution))
+    held = max(np.min(eyes[centre - width:centre + width + 1]) for centre in range(width, len(eyes) - width))
+    return float(np.max(eyes)), float(held)
 
 
 def _crossing(time, signal, value, start):
@@ -69,18 +109,19 @@ def _crossing(time, signal, value, start):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
-def select(figures, limit=OVERSHOOT_LIMIT):
-    """(code, within): the fastest code whose overshoot is at most limit, or else the code of least overshoot.
+def select(figures, tie=TIE):
+    """(code, open): the code whose eye over the aperture is largest, and whether that eye is open.
 
-    Where every code overshoots, the gentlest one is what a part would be trimmed to, so the benches
-    still measure the lane there; within is False and the search's log says so.
+    Codes whose eye comes within tie of the largest are equal, and of those the one with the least
+    overshoot wins: more peaking buys less than that in eye and costs noise and jitter that a
+    noiseless step does not show. Where every eye is closed over the aperture, the least closed one
+    is taken, so that the benches still measure the lane; open is then False and the search says so.
     """
     if not figures:
         raise TrimError("no code to choose from")
-    within = [code for code in figures if figures[code]["overshoot"] <= limit]
-    if within:
-        return min(within, key=lambda code: (figures[code]["rise"], figures[code]["overshoot"], code)), True
-    return min(figures, key=lambda code: (figures[code]["overshoot"], figures[code]["rise"], code)), False
+    best = max(figures[code]["eye"] for code in figures)
+    equal = [code for code in figures if figures[code]["eye"] >= best - tie * abs(best)]
+    return min(equal, key=lambda code: (figures[code]["overshoot"], code)), best > 0
 
 
 def compose(template, header, netlist, root, code=None):
@@ -141,22 +182,24 @@ def search_figures(folder, text):
 
 
 def search(folder, header, netlist, root, template):
-    """Run the step of every code in one ngspice session, print each code's figures, and return (code, within, figures)."""
+    """Run the step of every code in one ngspice session, print each code's figures, and return (code, open, figures)."""
     for old in Path(folder).glob("step_*.txt"):
         old.unlink()
     text = simulate(compose(template, header, netlist, root), folder, "step")
     figures = search_figures(folder, text)
-    code, within = select(figures)
+    code, opened = select(figures)
     sections = re.findall(r"(?im)^\.lib\s+\S+\s+(\S+)", Path(header).read_text())
     print(f"trim search at {SEARCH_SUPPLIES['vcc']:g} V, vddd {SEARCH_SUPPLIES['vddd']:g} V and {SEARCH_TEMP:g} C, models {' '.join(sections)}")
-    print("code  rise (ps)  overshoot (%)")
+    print(f"code  rise (ps)  overshoot (%)  eye (ohm)  eye over +-{APERTURE * 1e12:g} ps (ohm)")
     for each in CODES:
-        print(f"{each:4d}  {figures[each]['rise'] * 1e12:9.2f}  {figures[each]['overshoot']:13.2f}")
-    if within:
-        print(f"trim selects code {code}, the fastest with at most {OVERSHOOT_LIMIT:g}% overshoot")
+        print(f"{each:4d}  {figures[each]['rise'] * 1e12:9.2f}  {figures[each]['overshoot']:13.2f}  "
+              f"{figures[each]['height']:9.0f}  {figures[each]['eye']:9.0f}")
+    if opened:
+        print(f"trim selects code {code}: of the codes whose eye over the aperture is within {TIE * 100:g}% of the largest, "
+              f"the least overshoot")
     else:
-        print(f"trim selects code {code}, the least overshoot, because every code overshoots more than {OVERSHOOT_LIMIT:g}%")
-    return code, within, figures
+        print(f"trim selects code {code}, the least closed, because no code keeps the eye open over the aperture")
+    return code, opened, figures
 
 
 def forwarded(text, names):
@@ -200,6 +243,7 @@ def main(argv=None):
     print(f"code = {code}")
     print(f"step_overshoot_pct = {figures[code]['overshoot']:.4f}")
     print(f"step_rise_ps = {figures[code]['rise'] * 1e12:.3f}")
+    print(f"step_eye_ohm = {figures[code]['eye']:.1f}")
     for figure, value in values.items():
         print(f"{figure} = {value:.6g}")
     return 0

@@ -1,4 +1,4 @@
-trim test: second-order step whose damping ratio is 0.3 + 0.1 code, 1e11 rad/s
+trim test: first-order step whose time constant is 10 ps at code 5 and 5 ps longer for each code away
 .temp 27
 
 * SUPPLIES
@@ -9,11 +9,10 @@ vddd vddd 0 1.2
 iphoto 0 in pwl(0 20u 20p 20u 30p 22u)
 rin in 0 1k
 
-* SERIES RLC
+* RC LOW-PASS
 .param code=0
 edrive drive 0 in 0 1
-rs drive mid {60 + 20 * code}  $ 2 zeta sqrt(L/C)
-ls mid out 1n
+rs drive out {100 + 50 * abs(code - 5)}
 cs out 0 100f
 
 .options method=gear noinit
