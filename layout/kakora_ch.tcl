@@ -5,10 +5,10 @@ set nx_in 1                 ;# each half of Q1 and Q2
 set nx_out 2                ;# Q3, Q4
 set degeneration {6 7.335}  ;# R1 w l
 set feedback {2 58.7 4}     ;# R2, R3 w l, in an even number of segments
-set load {4 113.32 7}       ;# R4, R5 w l, in an odd number of segments
+set load {3 127.3 7}        ;# R4, R5 w l, in an odd number of segments
 set reference {5 0.5 1}     ;# M1 w l ng
 set split {50 0.5 10}       ;# M2, M3
-set tail {200 0.5 40}       ;# M4, drawn as two halves
+set tail {100 0.5 20}       ;# M4, drawn as two halves
 
 # DEVICES
 proc segment {size} {
@@ -69,8 +69,10 @@ folded R2_ kakora_ch_rfeedback $feedback_count [expr {$x - $width}] $y $gap 0
 folded R3_ kakora_ch_rfeedback $feedback_count [expr {-$x}] $y $gap 0
 set last_feedback [expr {$feedback_count - 1}]
 set last_load [expr {$load_count - 1}]
-foreach {name end net} [list R4_$last_load 0 outp R5_0 0 outn R2_0 1 outp R2_$last_feedback 1 xn R3_0 1 xp R3_$last_feedback 1 outn] {
-    to_line $name $end $net $line_y($net)
+# The loads' inner ends drop at their own output's column, clear of the xn and xp tracks beside it
+foreach {name end net x} [list R4_$last_load 0 outp $column(outp) R5_0 0 outn $column(outn) \
+        R2_0 1 outp "" R2_$last_feedback 1 xn "" R3_0 1 xp "" R3_$last_feedback 1 outn ""] {
+    to_line $name $end $net $line_y($net) $x
 }
 foreach net {outp xn xp outn} {
     via $column($net) $line_y($net) 2 3

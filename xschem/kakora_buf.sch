@@ -13,22 +13,22 @@ C {devices/opin.sym} 600 -200 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -600 240 0 0 {name=p5 lab=ib}
 C {devices/iopin.sym} -620 -400 0 1 {name=p6 lab=vcc}
 C {devices/iopin.sym} -620 420 0 1 {name=p7 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
-T {Nx=8 at 0.75 mA
+C {sg13g2_pr/npn13G2.sym} -200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
+T {Nx=6 at 0.7 mA
 per emitter} -420 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
 T {matches Q1} 250 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -180 -280 0 0 {name=R2 w=8e-6 l=55.965e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
-T {back-termination, 0.3 V drop
-sets the output common mode} -520 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 180 -280 0 0 {name=R3 w=8e-6 l=55.965e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rsil.sym} -180 -280 0 0 {name=R2 w=5e-6 l=34.15e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {back-termination, 50 ohm at 0.9 mA/um,
+0.2 V drop sets the output common mode} -520 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 180 -280 0 0 {name=R3 w=5e-6 l=34.15e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R2} 330 -290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -120 0 0 1 {name=l1 lab=gnd}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l2 lab=gnd}
-C {sg13g2_pr/rsil.sym} -180 90 0 0 {name=R1 w=6e-6 l=15.92e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
-T {degeneration, linear range
-for the largest input} -370 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 180 90 0 0 {name=R4 w=6e-6 l=15.92e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rsil.sym} -180 90 0 0 {name=R1 w=6e-6 l=11e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {degeneration, 14 ohm: gain near 0.9,
+limits gently on the largest eye} -370 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 180 90 0 0 {name=R4 w=6e-6 l=11e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R1} 360 80 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 0 200 3 0 {name=l3 lab=tail}
 C {devices/capa.sym} 0 -150 0 0 {name=C2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
@@ -40,8 +40,9 @@ C {devices/lab_pin.sym} 400 -80 0 1 {name=l5 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 290 0 1 {name=M1 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {diode, high overdrive
 keeps the sink narrow} -560 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 290 0 0 {name=M2 l=0.5u w=300u ng=120 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {common tail 12 mA, its capacitance
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 290 0 0 {name=M2 l=0.5u w=200u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {common tail 8.6 mA, 430 mV pp full swing
+for a 350 mV eye; its capacitance
 sees only common mode} 30 345 0 0 0.2 0.2 {}
 N -620 -400 580 -400 {lab=vcc}
 N -620 420 580 420 {lab=gnd}

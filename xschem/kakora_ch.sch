@@ -32,7 +32,7 @@ T {small degeneration,
 CH gain about 10 dB} -250 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l5 lab=gnd}
-T {Nx=2 at 1 mA
+T {Nx=2 at 0.5 mA
 per emitter} 500 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 0 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l6 lab=gnd}
@@ -43,10 +43,11 @@ transimpedance, and its 0.2 V drop keeps
 Q1 reverse biased at ff_hot} 310 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 880 -120 0 0 {name=R3 w=2e-6 l=58.7e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R2} 840 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 480 -360 0 0 {name=R4 w=4e-6 l=113.32e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
-T {3 mA, 0.6 V drop sets
-the PA base level} 340 -375 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 760 -360 0 0 {name=R5 w=4e-6 l=113.32e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+C {sg13g2_pr/rsil.sym} 480 -360 0 0 {name=R4 w=3e-6 l=127.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
+T {2.1 mA, 0.65 V drop sets
+the PA base level; 3 um wide
+for less capacitance} 340 -375 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 760 -360 0 0 {name=R5 w=3e-6 l=127.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R4} 660 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 360 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {diode, 100 uA at
@@ -55,8 +56,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -400 360 0 0 {name=M2 l=0.5u w=50u ng=10 m=1 mode
 T {split tail 1 mA} -360 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 360 0 1 {name=M3 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {split tail 1 mA} -140 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 360 0 0 {name=M4 l=0.5u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tail 4 mA, 1 mA per emitter} 640 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 360 0 0 {name=M4 l=0.5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail 2 mA, what 35 GHz at ss_hot needs} 640 420 0 0 0.2 0.2 {}
 N -700 0 -480 0 {lab=inp}
 N -360 0 -400 0 {lab=inp}
 N -400 0 -400 120 {lab=inp}
