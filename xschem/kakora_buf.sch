@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} -120 0 0 1 {name=l1 lab=gnd}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l2 lab=gnd}
 C {sg13g2_pr/rsil.sym} -180 90 0 0 {name=R1 w=6e-6 l=11e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {degeneration, 14 ohm: gain near 0.9,
-limits gently on the largest eye} -370 70 0 0 0.2 0.2 {}
+limits gently on the largest eye} -440 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 180 90 0 0 {name=R4 w=6e-6 l=11e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R1} 360 80 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 0 200 3 0 {name=l3 lab=tail}

@@ -44,9 +44,9 @@ Q1 reverse biased at ff_hot} 310 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 880 -120 0 0 {name=R3 w=2e-6 l=58.7e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R2} 840 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 480 -360 0 0 {name=R4 w=3e-6 l=127.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
-T {2.1 mA, 0.65 V drop sets
-the PA base level; 3 um wide
-for less capacitance} 340 -375 0 0 0.2 0.2 {}
+T {2.1 mA at 0.7 mA/um,
+0.65 V drop sets
+the PA base level} 340 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 760 -360 0 0 {name=R5 w=3e-6 l=127.3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1 value=""}
 T {matches R4} 660 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 360 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
