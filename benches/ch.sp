@@ -1,5 +1,5 @@
 kakora ch: Cherry-Hooper gain alone, driven like the TIA's followers and loaded like the post-amplifier
-* The lane at tt gives these: the TIA outputs sit 1.01 V below vcc, the bias block sends
+* The lane at tt gives these: the TIA outputs sit 1.15 V below vcc, the bias block sends
 * 107 uA, and the post-amplifier's input is about 24 fF a side. The followers' output
 * impedance is about 20 ohm.
 
@@ -8,8 +8,8 @@ vcc vcc 0 {vdd}
 iref vcc ib 107u
 
 * DRIVE, a unit differential AC signal
-vinp drivep 0 dc {vdd - 1.01} ac 0.5
-vinn driven 0 dc {vdd - 1.01} ac 0.5 180
+vinp drivep 0 dc {vdd - 1.15} ac 0.5
+vinn driven 0 dc {vdd - 1.15} ac 0.5 180
 rsp drivep inp 20
 rsn driven inn 20
 
