@@ -294,15 +294,18 @@ Trim
 
 The peaking code sets the post-amplifier's capacitive degeneration. kakora/trim.py simulates the
 lane's step response (a 2 uA step on the 20 uA mean) at each of the eight codes at the corner's
-process, 2.5 V and 27 C, and selects the fastest code whose overshoot is at most 10%. The ac, noise,
-eye and model benches run it before their own decks. A user runs it on a set of models and cells
-as the benches do::
+process, 2.5 V and 27 C, in one ngspice session. From each step it builds the pulse response of one
+40 ps bit and finds the worst-case eye (the main cursor less every other cursor's magnitude) that
+holds over 4 ps each side of the sampling instant. The code with the largest such eye is selected,
+except that codes within 1% of it count as equal, and of those the one with the least overshoot
+against the settled level wins. Where no code keeps the eye open over that aperture, the least
+closed one is selected and the search says so. The ac, noise, eye and model benches run it before
+their own decks. A user runs it on a set of models and cells as the benches do::
 
     python3 -m kakora.trim benches/ac.sp --header HEADER.spice --netlist CELLS.spice --folder RUN --temp 27
 
-It prints each code's rise time and overshoot and the code selected, then runs the template at that
-code. It selected code 4 at every locked corner, so a part is set to code 4; the trim pins are
-static levels on vddd.
+It prints each code's rise time, overshoot and eyes and the code selected, then runs the template at
+that code. The trim pins are static levels on vddd.
 
 Layout
 ======

@@ -198,3 +198,20 @@ covered by a bench or row.
      - The model-moving fault sits in the offset loop, which stays schematic: the integrating
        capacitor entered ten times too large.
      - rows loop_fc_fast and model_fc_fast, faults integrator_cap_10x and integrator_cap_10x_model
+   * - 24
+     - The trim selected code 4 at every corner, at 8 to 9.6% step overshoot read against a level
+       that already sags on CB's shelf, and left 1.7 GHz unused at ss_cold (bw_stretch 15.93 GHz).
+     - stretch row missed by the rule
+     - The trim selects on the pulse response that the step gives: the largest worst-case eye held
+       over 4 ps each side of the sampling instant, codes within 1% taken as equal and the least
+       overshoot among them. It selects code 4 at tt, 6 at ss and 3 at ff, and the ac bench gives
+       17.23 GHz at ss_hot and 18.27 GHz at ss_cold.
+     - bw_stretch at every corner, eye, noise, the trim tests
+   * - 29
+     - Power was 74.4 mW at tt: a buffer of 13.2 mA for a swing well above the largest eye, and a
+       Cherry-Hooper stage with 38 to 52 GHz of bandwidth.
+     - costs efficiency
+     - The buffer's tail is 8.6 mA with smaller devices and loads, and the Cherry-Hooper stage's
+       output pair 2.1 mA with 300 ohm loads. The lane draws 58.3 mW at tt with 78.1 dBohm midband.
+     - own row power_aim (op bench)
+

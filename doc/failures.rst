@@ -45,7 +45,9 @@ The input overshoots vcc at wake-up (open)
 
 The CB step distorts a step response
    The high-pass step of CB near 20 to 30 MHz made the settled level of a step response drift, so
-   overshoot read high. Overshoot is taken against the level 240 to 340 ps after the step.
+   overshoot read high. Overshoot was taken against the level 240 to 340 ps after the step, and is
+   now taken against a line fitted to the response from 200 ps after the step to the end of the run
+   (see "The trim left bandwidth unused").
 
 Bias
 ----
@@ -214,3 +216,61 @@ Self-heating acts differently in .ac and in a transient (open)
    hand on scratch copies of the decks and cells, at tt only. Which view matches the silicon is
    not known here. The model keeps the .ac view, which gives the larger drop and a smaller PRBS-31
    eye, so its sensitivity errs on the safe side; the droop row stays on the transient.
+
+Trim and power, third cut
+-------------------------
+
+The trim left bandwidth unused
+   The trim picked the fastest code with at most 10% step overshoot, read against the level 240 to
+   340 ps after the step, which already sags on CB's shelf. It chose code 4 at every corner, and
+   bw_stretch was missed at 15.93 GHz (ss_cold) and 15.98 GHz (ss_hot). Codes 4 to 7 give nearly the
+   same eye: the pulse response that the step gives has a worst-case opening of 7361, 7400, 7406 and
+   7406 ohm at the ss process. The trim now builds that pulse response (the step less itself 40 ps
+   later) and takes the opening that holds over 4 ps each side of the best sampling instant, which
+   favours the faster codes until their ringing closes the eye. Codes within 1% of the largest
+   opening count as equal, and of those the one with the least overshoot against the settled level
+   is taken, since more peaking buys less eye than that and costs noise and jitter. It selects code
+   4 at tt, 6 at ss and 3 at ff. In the ac bench (``signoff sim``, no mismatch samples) the
+   bandwidth is 17.23 GHz at ss_hot and 18.27 GHz at ss_cold, with 1.42 dB and 0.48 dB of peaking.
+
+The lane drew 74.4 mW
+   At tt the buffer took 32.9 mW for a 660 mV pp full swing against a largest eye of 349 mV, and the
+   Cherry-Hooper stage 15.8 mW for 38 to 52 GHz of bandwidth. The buffer's tail is now 8.6 mA (80
+   units of its mirror) with Nx=6 and 5 um wide loads, and its degeneration is 14 ohm so that its
+   gain stays near 0.9. The Cherry-Hooper stage's output pair runs at 2.1 mA (20 units) with 3 um
+   loads of about 300 ohm, which keep its 0.65 V drop and so the post-amplifier's base level. The
+   lane draws 58.3 mW at tt (op bench), with 78.13 dBohm midband (ac bench, 78.06 before). By block,
+   from a copy of the op deck with one supply source per block:
+
+   ========================  ======  =====
+   Block                     Before  After
+   ========================  ======  =====
+   TIA                       9.50    9.50
+   Cherry-Hooper stage       15.75   10.46
+   Post-amplifier            13.57   13.57
+   Buffer                    32.94   22.12
+   Bias                      1.95    1.95
+   Offset loop               0.70    0.70
+   Total (mW)                74.42   58.31
+   ========================  ======  =====
+
+   The buffer now limits gently on the largest swings: the eye at ss_cold is 241.4 mV at code 6,
+   against 253.0 mV for the same code before, and at ff_cold 296.3 mV (eye bench).
+
+A smaller post-amplifier slowed the lane
+   A post-amplifier of Nx=2 at 2.1 mA a side, with its load raised to keep its drop, saved 1.1 mA but
+   fell to 28 GHz, and the lane to 15.2 GHz at ss_hot and code 6 (a hand deck of the lane's .ac with
+   each stage's output, schematic Cherry-Hooper stage). The post-amplifier keeps its 5.4 mA.
+
+The buffer's output common mode moved the fast crossover
+   With less tail current the buffer's output common mode rose from vcc - 0.33 V to vcc - 0.22 V, and
+   the offset loop's fast crossover at ss_hot and 0 uA fell from 4.49 to 4.25 MHz (stab bench), still
+   above its 4 MHz row. A common 13 ohm resistor over both loads restored the drop and 4.47 MHz, but
+   with it the lane's operating point failed to converge at ff_hot in the ac and stab decks (gmin and
+   source stepping both failed, and the stab deck fell to a transient operating point that ran for
+   minutes). Its length moved by a micrometre converged in one deck and not in the other, so the
+   resistor was left out.
+
+The narrower loads shorted outp to xn
+   With 3 um loads the last segment of R4 sat over the xn track, and its via down to the outp line
+   shorted outp to xn (LVS). The loads' inner ends now drop at their own output's column.
