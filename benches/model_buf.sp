@@ -1,4 +1,4 @@
-kakora model_buf: the output buffer driven alone into the 100 ohm load, at the code that the trim search selects
+kakora model_buf: the output buffer driven alone into the 100 ohm load, and a copy swept at DC, at the code that the trim search selects
 .include $ROOT/spice/kakora_lane.spice
 .include $ROOT/benches/model_lane.spice
 
@@ -35,6 +35,16 @@ rload outp outn 100
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* LIMITING, a copy of the buffer swept at DC
+* The offset loop would null a DC sweep of the lane's own buffer, so a copy takes the post-amplifier's output
+* levels plus the swept difference, the lane buffer's mirror voltage and the same load
+bsweepp sweep_p 0 v = v(pa_p) + v(swing) / 2
+bsweepn sweep_n 0 v = v(pa_n) - v(swing) / 2
+esweep sweep_ib 0 xlane.ib_buf 0 1
+vswing swing 0 dc 0
+xsweep sweep_p sweep_n sweep_outp sweep_outn sweep_ib vcc 0 kakora_buf
+rsweep sweep_outp sweep_outn 100
+
 * The operating point at the slow corners needs a path from every node to ground and a larger gmin
 * with the integrating capacitor entered ten times too large, as in the stability bench
 .options rshunt=1e12 gmin=1e-9
@@ -52,5 +62,8 @@ noise v(outp, outn) vdp dec 40 5meg 40g
 setplot previous
 let onoise = onoise_spectrum
 wrdata model_buf_noise.txt onoise
+dc vswing -0.4 0.4 5m
+let limit = v(sweep_outp) - v(sweep_outn)
+wrdata model_buf_dc.txt limit
 .endc
 .end

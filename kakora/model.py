@@ -4,11 +4,12 @@ import argparse
 import json
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
+from scipy.signal import oaconvolve
 from scipy.special import erfc, erfcinv
 
 from . import eye, loop, noise, table, trim
@@ -157,6 +158,73 @@ def integrated(frequency_density, low, high, points=4000):
     return float(np.sqrt(np.trapezoid(frequency_density(grid), grid)))
 
 
+# LIMITING
+@dataclass
+class Limiter:
+    """The buffer's degenerated pair at DC: vin = offset + knee u + degeneration tanh(u), vout = full_scale tanh(u).
+
+    full_scale is the tail current times the load, knee is 2 kT/q of the pair, and degeneration is the tail
+    current times the emitter resistance, the resistors' and the devices' own (volts).
+    """
+    full_scale: float
+    knee: float
+    degeneration: float
+    offset: float = 0.0
+
+    def gain(self):
+        return self.full_scale / (self.knee + self.degeneration)
+
+    def __call__(self, vin):
+        # vin rises with u, so the transfer is read off a table of u; past 12 knees tanh(u) is 1
+        u = np.linspace(-12, 12, 8001)
+        return np.interp(np.asarray(vin, float) - self.offset, self.knee * u + self.degeneration * np.tanh(u),
+                         self.full_scale * np.tanh(u))
+
+    def shape(self, signal):
+        """The transfer about its own centre at unit small-signal gain, for a linear response after it to carry the gain."""
+        return replace(self, offset=0.0)(signal) / self.gain()
+
+    def describe(self):
+        return (f"full scale {self.full_scale * 1e3:.2f} mV, knee {self.knee * 1e3:.2f} mV, degeneration "
+                f"{self.degeneration * 1e3:.2f} mV, offset {self.offset * 1e3:.3f} mV, small-signal gain {self.gain():.4f}")
+
+
+def fit_limiter(vin, vout):
+    """Least-squares fit of a Limiter to a DC sweep of the buffer. Returns the limiter and its worst error, V."""
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    if len(vin) != len(vout) or len(vin) < 16:
+        raise ModelError("too few points in the buffer's DC sweep")
+    if not np.all(np.isfinite(vin)) or not np.all(np.isfinite(vout)):
+        raise ModelError("the buffer's DC sweep holds non-finite values")
+    if np.any(np.diff(vin) <= 0) or np.any(np.diff(vout) <= 0):
+        raise ModelError("the buffer's DC sweep does not rise monotonically")
+    slope = np.gradient(vout, vin)
+    centre = int(np.argmax(slope))
+    # Without both ends well into limiting the full scale and the knee can't be told apart
+    if max(slope[0], slope[-1]) > slope[centre] / 3 or centre in (0, len(vin) - 1):
+        raise ModelError(f"the buffer's DC sweep from {vin[0]:g} to {vin[-1]:g} V does not reach its limiting at both ends")
+    full_scale = (vout[-1] - vout[0]) / 2
+
+    def unpack(vector):
+        return Limiter(*np.exp(vector[:3]), vector[3])
+
+    def residual(vector):
+        return unpack(vector)(vin) - vout
+
+    start = np.array([np.log(full_scale), np.log(0.3 * full_scale / slope[centre]), np.log(0.7 * full_scale / slope[centre]),
+                      vin[centre]])
+    result = least_squares(residual, start, method="lm", max_nfev=4000)
+    return unpack(result.x), float(np.max(np.abs(result.fun)))
+
+
+def through(response, signal, step, lead=32, length=256):
+    """A sampled waveform through a short response: its impulse response delayed by lead samples, so that a
+    fitted delay below zero stays causal, convolved with the waveform and the lead taken off again."""
+    frequency = np.fft.rfftfreq(length, step)
+    kernel = np.fft.irfft(response(frequency) * np.exp(-2j * np.pi * frequency * lead * step), length)
+    return oaconvolve(signal, kernel)[lead: lead + len(signal)]
+
+
 # STATISTICS
 def q_function(x):
     """Tail probability of the unit normal beyond x."""
@@ -201,9 +269,14 @@ class Lane:
     ocl: dict  # mode: output voltage to injected current, siemens
     tia_noise: Density  # A^2/Hz at the input
     stage_noise: dict  # stage: V^2/Hz at its input
+    limiter: Limiter = None  # the buffer at large signal, ahead of its linear response
 
     def forward(self, frequency):
         return self.ch(frequency) * self.pa(frequency) * self.buf(frequency)
+
+    def before_buffer(self, frequency, mode="normal"):
+        """Transimpedance to the buffer's input, with the loop closed."""
+        return self.tia(frequency) * self.ch(frequency) * self.pa(frequency) / (1 + self.loop_gain(frequency, mode))
 
     def loop_gain(self, frequency, mode="normal"):
         return self.injection(frequency) * self.ocl[mode](frequency)
@@ -236,14 +309,16 @@ class Lane:
         """Integrated output noise over the midband transimpedance, as the noise bench measures it."""
         return integrated(self.output_noise, *band) / abs(self.transimpedance(MIDBAND))
 
-    def pulse(self, period=1 / RATE, samples=SAMPLES_PER_BIT, length=2 ** 22, edge=EDGE):
-        """Output for one bit of unit current, sampled samples times a bit, from a bit that starts at 0."""
+    def pulse(self, period=1 / RATE, samples=SAMPLES_PER_BIT, length=2 ** 22, edge=EDGE, response=None):
+        """Output for one bit of unit current, sampled samples times a bit, from a bit that starts at 0.
+        response is the transimpedance unless given."""
         step = period / samples
         frequency = np.fft.rfftfreq(length, step)
         # A bit with linear edges is a rectangle of one period convolved with an edge-long window
         bit = period * np.sinc(frequency * period) * np.exp(-1j * np.pi * frequency * (period + edge))
         window = np.sinc(frequency * edge)
-        return np.fft.irfft(self.transimpedance(frequency) * bit * window / step, length)
+        response = self.transimpedance if response is None else response
+        return np.fft.irfft(response(frequency) * bit * window / step, length)
 
     def cursors(self, count, **options):
         """cursors[phase, k]: output at k bits and phase samples after a unit bit's start."""
@@ -253,7 +328,8 @@ class Lane:
 
 
 def periodic_waveform(lane, bits, period=1 / RATE, samples=SAMPLES_PER_BIT, low=0.0, high=OMA, edge=EDGE):
-    """Steady-state output of a repeated pattern, one pattern period, from its harmonics."""
+    """Steady-state output of a repeated pattern, one pattern period, from its harmonics, through the buffer's
+    limiter where the lane has one."""
     count = len(bits) * samples
     step = period / samples
     time = np.arange(count) * step
@@ -264,25 +340,50 @@ def periodic_waveform(lane, bits, period=1 / RATE, samples=SAMPLES_PER_BIT, low=
     into = (np.arange(count) % samples) * step / edge
     current = np.where(into < 1, previous + (current - previous) * into, current)
     frequency = np.fft.rfftfreq(count, step)
-    output = np.fft.irfft(np.fft.rfft(current) * lane.transimpedance(frequency), count)
-    return time, output
+    spectrum = np.fft.rfft(current)
+    if lane.limiter is None:
+        return time, np.fft.irfft(spectrum * lane.transimpedance(frequency), count)
+    before = np.fft.irfft(spectrum * lane.before_buffer(frequency), count)
+    return time, np.fft.irfft(np.fft.rfft(lane.limiter.shape(before)) * lane.buf(frequency), count)
+
+
+def phase_levels(sequence, cursors, mean=0.0):
+    """levels[phase, n]: the output at bit n of a sequence of ones and zeros, at each phase of the cursors."""
+    bits = np.asarray(sequence, float)
+    size = 1 << int(np.ceil(np.log2(len(bits) + cursors.shape[1])))
+    spectrum = np.fft.rfft(bits - mean, size)
+    return np.array([np.fft.irfft(spectrum * np.fft.rfft(cursors[phase], size), size)[: len(bits)]
+                     for phase in range(cursors.shape[0])])
+
+
+def buffer_levels(lane, levels, limited=True, period=1 / RATE):
+    """Levels after the buffer from levels at its input: the waveform that they interleave through the limiter,
+    unless limited is false, then through the buffer's linear response."""
+    phases, count = levels.shape
+    signal = levels.T.reshape(-1)
+    if limited:
+        signal = lane.limiter.shape(signal)
+    return through(lane.buf, signal, period / phases).reshape(count, phases).T
+
+
+def best_eye(levels, sequence, delays=4):
+    """Eye height at the best phase and bit delay of levels[phase, n] against a sequence of ones and zeros, and
+    that phase's levels."""
+    bits = np.asarray(sequence, float)
+    best = (-np.inf, 0, None)
+    for delay in range(delays):
+        # levels[n] against bits[n - delay]
+        shifted, labels = levels[:, delay:], bits[: len(bits) - delay]
+        heights = shifted[:, labels > 0].min(axis=1) - shifted[:, labels == 0].max(axis=1)
+        phase = int(np.argmax(heights))
+        if heights[phase] > best[0]:
+            best = (float(heights[phase]), (delay, phase), shifted[phase])
+    return best
 
 
 def sampled_eye(sequence, cursors, mean=0.0, delays=4):
     """Eye height at the best phase and bit delay of a sequence of ones and zeros, and that phase's levels."""
-    bits = np.asarray(sequence, float)
-    size = 1 << int(np.ceil(np.log2(len(bits) + cursors.shape[1])))
-    spectrum = np.fft.rfft(bits - mean, size)
-    best = (-np.inf, 0, None)
-    for phase in range(cursors.shape[0]):
-        levels = np.fft.irfft(spectrum * np.fft.rfft(cursors[phase], size), size)[: len(bits)]
-        for delay in range(delays):
-            # levels[n] against bits[n - delay]
-            shifted, labels = levels[delay:], bits[: len(bits) - delay]
-            height = shifted[labels > 0].min() - shifted[labels == 0].max()
-            if height > best[0]:
-                best = (height, (delay, phase), shifted)
-    return best
+    return best_eye(phase_levels(sequence, cursors, mean), sequence, delays)
 
 
 def run_drop(levels, bits, length=31, first=3):
@@ -352,6 +453,16 @@ def fit_loop(folder, thermal):
     return heated(injection, thermal["inj"]), ocl, errors
 
 
+def buffer_limiter(folder, buf):
+    """The buffer's limiter, fitted to its DC sweep, and its worst error. The sweep's small-signal gain must be
+    the .ac run's, since the limiter is applied at unit gain ahead of the linear response."""
+    columns = table.read(Path(folder) / "model_buf_dc.txt")
+    limiter, error = fit_limiter(columns[next(iter(columns))], table.column(columns, "limit"))
+    if abs(limiter.gain() / buf.gain - 1) > 0.02:
+        raise ModelError(f"the buffer's DC sweep gives a small-signal gain of {limiter.gain():.4g}, its .ac run {buf.gain:.4g}")
+    return limiter, error
+
+
 def fit_lane(folder, thermal):
     """Fit every block from the isothermal runs in folder, with the thermal parts of the inj and in paths.
     Returns the lane and each fit's worst error."""
@@ -367,6 +478,9 @@ def fit_lane(folder, thermal):
     for name, (zeros, poles, pairs) in shapes.items():
         stage_frequency, gain = band(*complex_column(folder / f"model_{name}_ac.txt", "gain"), *FIT_BAND)
         stages[name], errors[f"{name}_db"] = fit_response(stage_frequency, gain, zeros, poles, pairs, delay=True)
+    limiter, limiter_error = buffer_limiter(folder, stages["buf"])
+    errors["limiter_mv"] = limiter_error * 1e3
+    errors["limiter_gain_pct"] = abs(limiter.gain() / stages["buf"].gain - 1)
 
     injection, ocl, loop_errors = fit_loop(folder, thermal)
     errors |= loop_errors
@@ -382,7 +496,7 @@ def fit_lane(folder, thermal):
         density_frequency, density = band(*referred(folder / f"model_{name}_noise.txt", gain_frequency, gain), BAND[0] / 2, 40e9)
         stage_noise[name], errors[f"{name}_noise_pct"] = fit_density(density_frequency, density)
     errors = {key: value * (100 if key.endswith("pct") else 1) for key, value in errors.items()}
-    return Lane(tia, stages["ch"], stages["pa"], stages["buf"], injection, ocl, tia_noise, stage_noise), errors
+    return Lane(tia, stages["ch"], stages["pa"], stages["buf"], injection, ocl, tia_noise, stage_noise, limiter), errors
 
 
 def chain_noise(folder):
@@ -415,35 +529,51 @@ def figures(lane, folder, thermal, transistor_eye=None):
         out[f"loop_fc{suffix}_mhz"] = crossing / 1e6
         out[f"loop_pm{suffix}_deg"] = margin
 
-    bits = eye.prbs7(127)
-    time, output = periodic_waveform(lane, bits)
-    period = 1 / RATE
-    # Three pattern periods, the eye read over the last two as the eye bench reads its run
-    repeated_time = np.concatenate([time + k * 127 * period for k in range(3)])
-    repeated = np.tile(output, 3)
-    result = eye.opening(repeated_time, repeated - np.mean(output), eye.prbs7(3 * 127 + 16), period, 127 * period)
-    out["eye_mv"] = result["eye"] * 1e3
+    # PRBS-7 with and without the buffer's limiter
+    linear = replace(lane, limiter=None)
+    for suffix, view in (("", lane), ("_linear", linear)):
+        time, output = periodic_waveform(view, eye.prbs7(127))
+        out[f"eye{suffix}_mv"] = prbs7_eye(time, output) * 1e3
     if transistor_eye is not None:
         out["eye_transistor_mv"] = transistor_eye * 1e3
-        out["eye_difference_mv"] = (result["eye"] - transistor_eye) * 1e3
+        out["eye_difference_mv"] = out["eye_mv"] - transistor_eye * 1e3
 
     # PRBS-31 from half a million bits before its run of 31 ones to half a million after; the cursors hold the
     # loop's tail
     long_bits = prbs31_around_ones(1 << 19, 1 << 19)
-    cursors = lane.cursors(1 << 18) * OMA
-    height, (delay, _), levels = sampled_eye(long_bits, cursors, mean=0.5)
-    out["prbs31_eye_mv"] = height * 1e3
+    height, (delay, _), levels = sampled_eye(long_bits, lane.cursors(1 << 18) * OMA, mean=0.5)
+    out["prbs31_eye_linear_mv"] = height * 1e3
+    out["prbs31_drop_linear_db"] = run_drop(levels, long_bits[: len(long_bits) - delay])
+    limited_height = height
+    if lane.limiter is not None:
+        before = phase_levels(long_bits, lane.cursors(1 << 18, response=lane.before_buffer) * OMA, mean=0.5)
+        limited_height, (delay, _), levels = best_eye(buffer_levels(lane, before), long_bits)
+    out["prbs31_eye_mv"] = limited_height * 1e3
     out["prbs31_drop_db"] = run_drop(levels, long_bits[: len(long_bits) - delay])
 
+    # The sensitivity is a small-signal figure, so it takes the linear eye. The limiter's share at that OMA
+    # is printed beside it.
     sigma = integrated(lane.output_noise, *BAND)
     out["output_noise_mv"] = sigma * 1e3
     eye_per_amp = height / OMA
     if eye_per_amp <= 0:
         raise ModelError("the PRBS-31 eye is closed, so no OMA reaches the target BER")
-    out["sensitivity_ua"] = 2 * sigma * q_inverse(TARGET_BER) / eye_per_amp * 1e6
+    sensitivity = 2 * sigma * q_inverse(TARGET_BER) / eye_per_amp
+    out["sensitivity_ua"] = sensitivity * 1e6
+    if lane.limiter is not None:
+        small = before * sensitivity / OMA
+        heights = [best_eye(buffer_levels(lane, small, limited), long_bits)[0] for limited in (True, False)]
+        out["sensitivity_compression_pct"] = 100 * (1 - heights[0] / heights[1])
     oma = np.linspace(2e-6, 60e-6, 59)
     curve = np.column_stack([oma * 1e6, ber(oma, eye_per_amp, sigma)])
     return out, curve
+
+
+def prbs7_eye(time, output, period=1 / RATE):
+    """Eye of one period of a repeated PRBS-7 waveform: three periods, read over the last two as the eye bench reads its run."""
+    repeated_time = np.concatenate([time + k * 127 * period for k in range(3)])
+    repeated = np.tile(output, 3)
+    return eye.opening(repeated_time, repeated - np.mean(output), eye.prbs7(3 * 127 + 16), period, 127 * period)["eye"]
 
 
 def write_parameters(lane, errors, path):
@@ -452,7 +582,7 @@ def write_parameters(lane, errors, path):
     data = {"tia": encode(lane.tia), "ch": encode(lane.ch), "pa": encode(lane.pa), "buf": encode(lane.buf),
             "injection": encode(lane.injection), "ocl": {mode: encode(value) for mode, value in lane.ocl.items()},
             "tia_noise": encode(lane.tia_noise), "stage_noise": {name: encode(value) for name, value in lane.stage_noise.items()},
-            "fit_errors": errors}
+            "limiter": encode(lane.limiter) if lane.limiter is not None else None, "fit_errors": errors}
     Path(path).write_text(json.dumps(data, indent=1))
 
 
@@ -461,7 +591,8 @@ def read_parameters(path):
         data = json.loads(Path(path).read_text())
         lane = Lane(Response(**data["tia"]), Response(**data["ch"]), Response(**data["pa"]), Response(**data["buf"]),
                     Response(**data["injection"]), {mode: Response(**value) for mode, value in data["ocl"].items()},
-                    Density(**data["tia_noise"]), {name: Density(**value) for name, value in data["stage_noise"].items()})
+                    Density(**data["tia_noise"]), {name: Density(**value) for name, value in data["stage_noise"].items()},
+                    Limiter(**data["limiter"]) if data["limiter"] is not None else None)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path}: {error}") from None
     for pair in (*lane.tia.pairs, *lane.ch.pairs, *lane.pa.pairs, *lane.buf.pairs):
@@ -560,6 +691,7 @@ def main(argv=None):
     print("model blocks, fitted to their isothermal runs with the thermal parts added")
     for name in ("tia", "ch", "pa", "buf", "injection"):
         print(f"  {name}: {getattr(lane, name).describe()}")
+    print(f"  buf limiting: {lane.limiter.describe()}")
     for mode, response in lane.ocl.items():
         print(f"  ocl {mode}: {response.describe()}")
     print(f"  tia input noise: {lane.tia_noise.describe('A')}")

@@ -1,7 +1,10 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from kakora import loop, model, table
+from kakora import eye, loop, model, table
 
 THERMAL = {"inj": {"gain": 1.3, "tau": 7e-9}, "in": {"gain": 1.25, "tau": 6.5e-9}}
 
@@ -164,6 +167,8 @@ def test_fit_loop_follows_the_thermal_gain(tmp_path):
 def test_fit_loop_of_a_missing_run_fails(tmp_path):
     with pytest.raises(table.WaveformError):
         model.fit_loop(tmp_path, THERMAL)
+
+
 def test_fit_recovers_a_known_response():
     frequency = np.logspace(6, 10.7, 150)
     truth = model.Response(-900.0, zeros=[25e6], poles=[45e6, 30e9], pairs=[(20e9, 0.85)], delay=0.3e-12)
@@ -278,11 +283,167 @@ def test_block_run_without_its_columns_fails(tmp_path):
 def test_parameters_round_trip(tmp_path):
     lane = simple_lane(model.Response(1000.0, zeros=[3e7], poles=[5e7, 3e10], pairs=[(2e10, 0.8)], delay=1e-12),
                        ocl_gain=1.0, tia_noise=model.Density(2.5e-23, 1e10, 1e15, 4e-22, 1.5e7, 9e7))
+    lane.limiter = PAIR
     path = tmp_path / "model.json"
     model.write_parameters(lane, {"tia_db": 0.1}, path)
     again = model.read_parameters(path)
     frequency = np.logspace(3, 10.5, 30)
     assert np.allclose(again.transimpedance(frequency), lane.transimpedance(frequency))
+    assert again.limiter == PAIR
     path.write_text(path.read_text().replace('"gain"', '"gian"', 1))
     with pytest.raises(model.ModelError):
         model.read_parameters(path)
+
+
+# LIMITING
+PAIR = model.Limiter(0.22, 0.055, 0.18, 0.002)
+
+
+def test_limiter_follows_its_parametric_form():
+    u = np.linspace(-3, 3, 61)
+    vin = PAIR.offset + PAIR.knee * u + PAIR.degeneration * np.tanh(u)
+    assert np.allclose(PAIR(vin), PAIR.full_scale * np.tanh(u), atol=1e-6)
+    assert PAIR(5.0) == pytest.approx(0.22, rel=1e-9)
+    assert PAIR(-5.0) == pytest.approx(-0.22, rel=1e-9)
+
+
+def test_undegenerated_limiter_is_a_tanh():
+    pair = model.Limiter(0.2, 0.052, 0.0)
+    vin = np.linspace(-0.3, 0.3, 41)
+    assert np.allclose(pair(vin), 0.2 * np.tanh(vin / 0.052), atol=1e-6)
+
+
+def test_fit_recovers_a_known_limiter():
+    vin = np.linspace(-0.4, 0.4, 161)
+    fitted, error = model.fit_limiter(vin, PAIR(vin))
+    assert error < 1e-5
+    for name in ("full_scale", "knee", "degeneration"):
+        assert getattr(fitted, name) == pytest.approx(getattr(PAIR, name), rel=1e-3)
+    assert fitted.offset == pytest.approx(0.002, abs=1e-5)
+
+
+def test_fit_of_a_tanh_finds_no_degeneration():
+    vin = np.linspace(-0.4, 0.4, 161)
+    fitted, error = model.fit_limiter(vin, 0.2 * np.tanh(vin / 0.052))
+    assert error < 1e-5
+    assert fitted.full_scale == pytest.approx(0.2, rel=1e-3)
+    assert fitted.knee == pytest.approx(0.052, rel=1e-3)
+    assert fitted.degeneration < 1e-4
+
+
+def test_limiter_small_signal_gain():
+    step = 1e-6
+    slope = (PAIR(PAIR.offset + step) - PAIR(PAIR.offset - step)) / (2 * step)
+    assert PAIR.gain() == pytest.approx(0.22 / (0.055 + 0.18), rel=1e-9)
+    assert slope == pytest.approx(PAIR.gain(), rel=1e-4)
+    # The shape is centred and has unit slope, so the buffer's linear response keeps the small-signal gain
+    assert PAIR.shape(0.0) == 0.0
+    assert (PAIR.shape(step) - PAIR.shape(-step)) / (2 * step) == pytest.approx(1.0, rel=1e-4)
+
+
+def limited_lane(resistance, limiter, buffer_gain=0.9, buffer_poles=()):
+    lane = simple_lane(model.Response(resistance))
+    lane.buf = model.Response(buffer_gain, poles=list(buffer_poles))
+    lane.limiter = limiter
+    return lane
+
+
+def test_pattern_through_a_known_limiter():
+    # u = 2 puts the high level at knee 2 + degeneration tanh 2 on the buffer's input
+    pair = model.Limiter(0.2, 0.05, 0.15)
+    high = 0.05 * 2 + 0.15 * np.tanh(2)
+    lane = limited_lane(high / model.OMA, pair)
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1])
+    time, output = model.periodic_waveform(lane, bits, samples=16)
+    expected = np.where(bits > 0, 0.9 * 0.2 * np.tanh(2) / pair.gain(), 0.0)
+    assert np.allclose(output[8::16], expected, atol=1e-6)
+    # Without the limiter the high level is the linear one, larger by the compression
+    time, output = model.periodic_waveform(replace(lane, limiter=None), bits, samples=16)
+    assert np.allclose(output[8::16], np.where(bits > 0, 0.9 * high, 0.0), atol=1e-6)
+
+
+def test_limited_eye_meets_the_linear_one_at_small_signals():
+    # 40 uA gives a 0.3 V step at the buffer's input, where the shape is at 0.766 of its slope
+    lane = limited_lane(1.0, PAIR, buffer_poles=[30e9])
+    lane.tia = model.Response(0.3 / model.OMA, poles=[15e9])
+    bits = eye.prbs7(127)
+    ratios = []
+    for current in (model.OMA * 1e-3, model.OMA):
+        limited = model.periodic_waveform(lane, bits, high=current)[1]
+        linear = model.periodic_waveform(replace(lane, limiter=None), bits, high=current)[1]
+        ratios.append(np.ptp(limited) / np.ptp(linear))
+    assert ratios[0] == pytest.approx(1.0, abs=1e-4)
+    assert 0.7 < ratios[1] < 0.85
+
+
+def test_buffer_levels_through_a_flat_and_a_delayed_buffer():
+    levels = np.random.default_rng(1).normal(0, 0.1, (16, 200))
+    lane = limited_lane(1.0, PAIR)
+    through = model.buffer_levels(lane, levels, limited=False)
+    assert np.allclose(through, 0.9 * levels, atol=1e-9)
+    assert np.allclose(model.buffer_levels(lane, levels), 0.9 * PAIR.shape(levels), atol=1e-9)
+    # Two samples late, then one early
+    step = 1 / model.RATE / 16
+    signal = levels.T.reshape(-1)
+    for delay in (2, -1):
+        lane.buf = model.Response(0.9, delay=delay * step)
+        shifted = model.buffer_levels(lane, levels, limited=False).T.reshape(-1)
+        assert np.allclose(shifted[5:-5], 0.9 * np.roll(signal, delay)[5:-5], atol=1e-6)
+
+
+def test_sampled_eye_of_a_limited_buffer():
+    bits = model.prbs31_around_ones(200, 300)
+    cursors = np.zeros((2, 8))
+    cursors[:, 0] = 0.4
+    lane = limited_lane(1.0, model.Limiter(0.2, 0.05, 0.15))
+    height = model.best_eye(model.buffer_levels(lane, model.phase_levels(bits, cursors, mean=0.5)), bits)[0]
+    # Levels of +-0.2 V on the buffer's input, as the parametric form gives them
+    u = brentq(lambda u: 0.05 * u + 0.15 * np.tanh(u) - 0.2, 0, 10)
+    assert height == pytest.approx(2 * 0.9 * 0.2 * np.tanh(u) / lane.limiter.gain(), rel=1e-6)
+
+
+def write_sweep(path, vin, vout, name="limit"):
+    rows = [f" v-sweep {name}"] + [f" {x:.8e} {y:.8e}" for x, y in zip(vin, vout)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_buffer_limiter_from_its_sweep(tmp_path):
+    vin = np.linspace(-0.4, 0.4, 161)
+    write_sweep(tmp_path / "model_buf_dc.txt", vin, PAIR(vin))
+    limiter, error = model.buffer_limiter(tmp_path, model.Response(PAIR.gain(), poles=[30e9]))
+    assert error < 1e-5
+    assert limiter.full_scale == pytest.approx(0.22, rel=1e-3)
+    # A sweep whose gain is not the .ac run's is of another buffer or another operating point
+    with pytest.raises(model.ModelError):
+        model.buffer_limiter(tmp_path, model.Response(0.9 * PAIR.gain()))
+    with pytest.raises(model.ModelError):
+        model.buffer_limiter(tmp_path, model.Response(-PAIR.gain()))
+
+
+def test_missing_or_garbled_sweep_fails(tmp_path):
+    buffer = model.Response(PAIR.gain())
+    with pytest.raises(table.WaveformError):
+        model.buffer_limiter(tmp_path, buffer)
+    vin = np.linspace(-0.4, 0.4, 161)
+    write_sweep(tmp_path / "model_buf_dc.txt", vin, PAIR(vin), name="vout")
+    with pytest.raises(table.WaveformError):
+        model.buffer_limiter(tmp_path, buffer)
+    write_sweep(tmp_path / "model_buf_dc.txt", vin, PAIR(vin))
+    lines = (tmp_path / "model_buf_dc.txt").read_text().split("\n")
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    (tmp_path / "model_buf_dc.txt").write_text("\n".join(lines))
+    with pytest.raises(table.WaveformError):
+        model.buffer_limiter(tmp_path, buffer)
+
+
+def test_fit_of_a_bad_sweep_fails():
+    vin = np.linspace(-0.4, 0.4, 161)
+    vout = PAIR(vin)
+    for bad_in, bad_out in ((vin[:10], vout[:10]),  # too few points
+                            (vin, np.where(np.arange(161) == 80, np.nan, vout)),  # a lost point
+                            (vin, -vout),  # falling
+                            (vin[::-1], vout[::-1]),  # input not rising
+                            (vin * 0.2, PAIR(vin * 0.2)),  # never reaches its limiting
+                            (vin[:100], vout[:100])):  # limits at one end only
+        with pytest.raises(model.ModelError):
+            model.fit_limiter(bad_in, bad_out)
