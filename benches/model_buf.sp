@@ -62,7 +62,7 @@ noise v(outp, outn) vdp dec 40 5meg 40g
 setplot previous
 let onoise = onoise_spectrum
 wrdata model_buf_noise.txt onoise
-dc vswing -0.4 0.4 5m
+dc vswing -0.4 0.4 10m
 let limit = v(sweep_outp) - v(sweep_outn)
 wrdata model_buf_dc.txt limit
 .endc
