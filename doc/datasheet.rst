@@ -216,21 +216,40 @@ on the loop. The model bench (benches/model_*.sp) runs the trim search, the bloc
 .noise and the transistor eye at the selected code, fits the model and prints its figures at each
 corner. The model_loop bench runs the loop's blocks alone for the model's fast crossover.
 
+The buffer's full swing is close to the largest eye, so the model also holds its large-signal
+transfer. A degenerated differential pair follows::
+
+   vin = a u + d tanh(u)
+   vout = Vfs tanh(u)
+
+where Vfs is the tail current times the load, a is 2kT/q and d is the tail current times the
+emitter resistance. With d = 0 this is Vfs tanh(vin / a), and the degeneration keeps the curve
+linear further toward full scale. The buffer's model deck sweeps a copy of the buffer at DC
+from -0.4 to 0.4 V, with the lane's bias and load, and the three parameters and an input offset are
+fitted to it. In both eyes the signal at the buffer's input passes through this curve, scaled to a
+small-signal gain of 1, and then through the buffer's linear response, so small signals see the
+linear model unchanged.
+
 The model's integrated input noise agrees with the lane's .noise within 1.5%, and its PRBS-7 eye
-with a transistor eye within 8 mV (3%). That transistor eye is the model bench's own run, one
-PRBS-7 period after a warm-up period at a 2 ps step, which in a hand run at tt came within 0.3 mV of
-the eye bench's. The model then gives what a transistor run
-can't afford: the eye and the level drop over a PRBS-31 run (a million bits around the pattern's
-run of 31 ones, with the loop's tail in the pulse response), and the bit error ratio against the
-optical modulation amplitude, BER = Q(eye / (2 sigma)), where the eye is the PRBS-31 eye per unit
-OMA and sigma the output noise from 10 MHz to 20 GHz. The sensitivity is the OMA at BER 1e-12.
+is 6.0 to 8.7 mV (1.8 to 3.5%) above a transistor eye at tt, ss_cold and ff_hot (model bench,
+``signoff sim`` without mismatch samples, at 6039298). The other two corners were not run. Most of
+that difference is the Cherry-Hooper stage's own compression, which the model keeps linear. That
+transistor eye is the model bench's own run, one PRBS-7 period after a warm-up period at a 2 ps
+step, which in a hand run at tt came within 0.3 mV of the eye bench's. The model then gives what a
+transistor run can't afford: the eye and the level drop over a PRBS-31 run (a million bits around
+the pattern's run of 31 ones, with the loop's tail in the pulse response), and the bit error ratio
+against the optical modulation amplitude, BER = Q(eye / (2 sigma)), where the eye is the PRBS-31 eye
+per unit OMA and sigma the output noise from 10 MHz to 20 GHz. The sensitivity is the OMA at BER
+1e-12. It is a small-signal figure, so it takes the PRBS-31 eye without the buffer's limiting. At
+the sensitivity's own OMA the limiting closes that eye by only 0.4 to 0.6% in the same runs.
 
 .. image:: datasheet_ber.png
 
-The model's level drop over the PRBS-31 run of 31 ones is 0.73 dB at tt (model bench at b256d7e),
-against 0.68 dB over 31 identical bits in the droop bench's transient. The model used to take the
-stages' self-heating from .ac, which shows it with the wrong sign, and then gave 1.49 dB; the
-design failure notes keep the record.
+The model's level drop over the PRBS-31 run of 31 ones is 0.62 dB at tt and code 4 (0.70 dB
+without the buffer's limiting), against 0.56 dB over 31 identical bits at code 2 in the droop
+bench's transient (``signoff sim``, the model bench at 6039298 and the droop bench at cfe8c84). The model used to
+take the stages' self-heating from .ac, which shows it with the wrong sign, and then gave 1.49 dB.
+The design failure notes keep the record.
 
 Wake-up
 =======
