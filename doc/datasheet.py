@@ -16,34 +16,41 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]
 LOGS = ("command.log", "run.log", "post.log")
 
 EXTRACTED = "schematic, TIA and Cherry-Hooper extracted"
-# Label, bench, figure, unit, decimals, source
+CURRENTS = ("0", "20u", "50u")
+# Label, bench, figure, unit, decimals, source, and the input DC currents of the bench's runs where it has them
 CHARACTERISTICS = [
-    ("Midband transimpedance, 500 MHz", "ac", "midband_db", "dBohm", 1, EXTRACTED),
-    ("-3 dB bandwidth", "ac", "bw_ghz", "GHz", 1, EXTRACTED),
-    ("Peaking", "ac", "peak_db", "dB", 2, EXTRACTED),
-    ("Selected peaking code", "ac", "code", "", 0, EXTRACTED),
-    ("Step overshoot at the selected code", "ac", "step_overshoot_pct", "%", 1, EXTRACTED),
-    ("Output common mode over differential, 10 GHz", "ac", "cmdm_pct", "%", 3, EXTRACTED),
-    ("Input-referred noise, 10 MHz to 20 GHz", "noise", "noise_ua", "uA rms", 3, EXTRACTED),
-    ("Vertical eye, 25 Gb/s PRBS-7, 40 uA pp", "eye", "eye_mv", "mV", 1, EXTRACTED),
-    ("Level drop over 31 identical bits", "droop", "droop_db", "dB", 2, EXTRACTED),
-    ("Power, active", "op", "power_mw", "mW", 1, EXTRACTED),
-    ("Supply current, power-down, 85 C, fast corner", "pd", "icc_ua", "uA", 3, EXTRACTED),
-    ("Wake-up, wake to ready", "wake", "wake_ns", "ns", 1, EXTRACTED),
-    ("Output offset at ready, 20 uA input", "wake", "offset_mv", "mV", 2, EXTRACTED),
-    ("Bias wake-up from a pd release", "start", "bias_wake_ns", "ns", 1, EXTRACTED),
-    ("Offset loop crossover, normal mode", "stab", "loop_fc_khz", "kHz", 0, EXTRACTED),
-    ("Offset loop phase margin, normal mode", "stab", "loop_pm_deg", "deg", 1, EXTRACTED),
-    ("Offset loop crossover, fast mode", "stab", "loop_fc_fast_mhz", "MHz", 2, EXTRACTED),
-    ("Offset loop phase margin, fast mode", "stab", "loop_pm_fast_deg", "deg", 1, EXTRACTED),
-    ("Model input-referred noise, 10 MHz to 20 GHz", "model", "noise_ua", "uA rms", 3, "model"),
-    ("Model noise against the lane's .noise", "model", "noise_error_pct", "%", 2, "model"),
-    ("Model eye, PRBS-7, 40 uA pp", "model", "eye_mv", "mV", 1, "model"),
-    ("Model eye against the transistor eye", "model", "eye_difference_mv", "mV", 1, "model"),
-    ("Model eye, PRBS-31, 40 uA pp", "model", "prbs31_eye_mv", "mV", 1, "model"),
-    ("Model level drop over the PRBS-31 run of 31 ones", "model", "prbs31_drop_db", "dB", 2, "model"),
-    ("Model fast-mode crossover", "model", "loop_fc_fast_mhz", "MHz", 2, "model"),
-    ("Model sensitivity, OMA at BER 1e-12", "model", "sensitivity_ua", "uA", 1, "model"),
+    ("Midband transimpedance, 500 MHz", "ac", "midband_db", "dBohm", 1, EXTRACTED, None),
+    ("-3 dB bandwidth", "ac", "bw_ghz", "GHz", 1, EXTRACTED, None),
+    ("Peaking", "ac", "peak_db", "dB", 2, EXTRACTED, None),
+    ("Selected peaking code", "ac", "code", "", 0, EXTRACTED, None),
+    ("Step overshoot at the selected code", "ac", "step_overshoot_pct", "%", 1, EXTRACTED, None),
+    ("Output common mode over differential, 10 GHz", "ac", "cmdm_pct", "%", 3, EXTRACTED, None),
+    ("Input-referred noise, 10 MHz to 20 GHz", "noise", "noise_ua", "uA rms", 3, EXTRACTED, None),
+    ("Input-referred ripple for 10 mV on vcc, 10 MHz to 10 GHz", "psrr", "in_ua", "uA", 2, EXTRACTED, None),
+    ("Vertical eye, 25 Gb/s PRBS-7, 40 uA pp", "eye", "eye_mv", "mV", 1, EXTRACTED, None),
+    ("Input above vcc, with data", "eye", "in_over_vcc_v", "V", 3, EXTRACTED, None),
+    ("Level drop over 31 identical bits", "droop", "droop_db", "dB", 2, EXTRACTED, None),
+    ("Power, active", "op", "power_mw", "mW", 1, EXTRACTED, None),
+    ("Largest collector-emitter voltage, signal path", "op", "vce_max_v", "V", 3, EXTRACTED, None),
+    ("Supply current, power-down, 85 C, fast corner", "pd", "icc_ua", "uA", 3, EXTRACTED, None),
+    ("Input above vcc, power-down, 20 and 100 uA input", "pd", "in_over_vcc_v", "V", 3, EXTRACTED, ("20u", "100u")),
+    ("Wake-up, wake to ready", "wake", "wake_ns", "ns", 1, EXTRACTED, None),
+    ("Output offset at ready, 20 uA input", "wake", "offset_mv", "mV", 2, EXTRACTED, None),
+    ("Input above vcc, power-down entry and wake-up, 0 to 50 uA input", "wake", "in_over_vcc_v", "V", 3, EXTRACTED, CURRENTS),
+    ("Forward base-collector bias from the wake request, 0 to 50 uA input", "wake", "wake_vbc_max_v", "V", 3, EXTRACTED, CURRENTS),
+    ("Bias wake-up from a pd release", "start", "bias_wake_ns", "ns", 1, EXTRACTED, None),
+    ("Offset loop crossover, normal mode", "stab", "loop_fc_khz", "kHz", 0, EXTRACTED, None),
+    ("Offset loop phase margin, normal mode, 0 to 50 uA input", "stab", "loop_pm_deg", "deg", 1, EXTRACTED, ("0", "50u")),
+    ("Offset loop crossover, fast mode, 0 to 50 uA input", "stab", "loop_fc_fast_mhz", "MHz", 2, EXTRACTED, ("0", "50u")),
+    ("Offset loop phase margin, fast mode, 0 to 50 uA input", "stab", "loop_pm_fast_deg", "deg", 1, EXTRACTED, ("0", "50u")),
+    ("Model input-referred noise, 10 MHz to 20 GHz", "model", "noise_ua", "uA rms", 3, "model", None),
+    ("Model noise against the lane's .noise", "model", "noise_error_pct", "%", 2, "model", None),
+    ("Model eye, PRBS-7, 40 uA pp", "model", "eye_mv", "mV", 1, "model", None),
+    ("Model eye against the transistor eye", "model", "eye_difference_mv", "mV", 1, "model", None),
+    ("Model eye, PRBS-31, 40 uA pp", "model", "prbs31_eye_mv", "mV", 1, "model", None),
+    ("Model level drop over the PRBS-31 run of 31 ones", "model", "prbs31_drop_db", "dB", 2, "model", None),
+    ("Model fast-mode crossover", "model_loop", "loop_fc_fast_mhz", "MHz", 2, "model", None),
+    ("Model sensitivity, OMA at BER 1e-12", "model", "sensitivity_ua", "uA", 1, "model", None),
 ]
 
 # Label, bench, figure, unit; the sequencer's benches run once and time their own corners
@@ -90,16 +97,53 @@ def corner_values(runs, bench, name):
     return values
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    """A SPICE value such as 50u or 0.0 as a float."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnumk]?)", text.strip().lower())
+    if not match:
+        raise DatasheetError(f"{text!r} is no SPICE value")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def current_values(runs, bench, name, currents):
+    """{(corner, current): value} of one figure at every corner and input DC current. signoff names a run
+    at a current CORNER_iin_VALUE; the bench's plain run at a corner is at its default of 20 uA."""
+    folder = Path(runs) / "spec" / bench
+    values = {}
+    for corner in CORNERS:
+        for current in currents:
+            wanted = spice_number(current)
+            runs_there = [path for path in folder.glob(f"{corner}_iin_*")
+                          if abs(spice_number(path.name.split("_iin_", 1)[1]) - wanted) <= 1e-12]
+            if not runs_there and abs(wanted - 20e-6) <= 1e-12:
+                runs_there = [folder / corner]
+            if len(runs_there) != 1 or not runs_there[0].is_dir():
+                raise DatasheetError(f"{bench} has {len(runs_there)} runs at {corner} and {current}A, one expected")
+            found = figures(runs_there[0])
+            if name not in found:
+                raise DatasheetError(f"{bench} at {corner} and {current}A printed no {name}")
+            values[(corner, current)] = found[name]
+    return values
+
+
 def characteristics(runs, commit):
     rows = [".. Generated by doc/datasheet.py from the sign-off run folders; do not edit.", "",
             f"From ``signoff run signoff/kakora.toml`` at commit {commit}, at the five corners except where the",
-            "specification names one.", "",
+            "specification names one, and at the input DC currents that a parameter names.", "",
             ".. list-table::", "   :header-rows: 1", "",
             "   * - Parameter", "     - Min", "     - Typ", "     - Max", "     - Unit", "     - Bench", "     - From"]
-    for label, bench, name, unit, decimals, source in CHARACTERISTICS:
-        values = corner_values(runs, bench, name)
-        if "tt" in values:
-            text = [f"{value:.{decimals}f}" for value in (min(values.values()), values["tt"], max(values.values()))]
+    for label, bench, name, unit, decimals, source, currents in CHARACTERISTICS:
+        if currents:
+            values = current_values(runs, bench, name, currents)
+            typical = values.get(("tt", "20u"), values[("tt", currents[0])])
+        else:
+            values = corner_values(runs, bench, name)
+            typical = values.get("tt")
+        if typical is not None:
+            text = [f"{value:.{decimals}f}" for value in (min(values.values()), typical, max(values.values()))]
         else:
             text = ["", "", f"{max(values.values()):.{decimals}f}"]
         rows += [f"   * - {label}", *[f"     - {item}" for item in text], f"     - {unit}", f"     - {bench}", f"     - {source}"]
