@@ -46,7 +46,8 @@ cloadn outn 0 100f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 20p 60n 0 200p
+* The thermal part settles with a time constant of 7 to 11 ns, so the run lasts about fourteen of them
+tran 20p 150n 0 200p
 let front_step = v(outp) - v(outn)
 let injected = i(vtd) + i(vtdin)
 wrdata step.txt front_step injected
