@@ -33,7 +33,7 @@ cloadn outn 0 100f
 .options method=gear reltol=1e-4
 * SAVED NODES, the judged device terminals and what is measured
 .include $ROOT/build/benches/eye_save.inc
-.save v(outp) v(outn)
+.save v(pd) v(vcc) v(outp) v(outn)
 
 .control
 set wr_vecnames

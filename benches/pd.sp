@@ -1,4 +1,4 @@
-kakora pd: power-down current and device stress with 20 uA held at the input
+kakora pd: power-down current and device stress with the input DC held
 .include $ROOT/spice/kakora_lane.spice
 
 * SUPPLIES
@@ -6,7 +6,8 @@ vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 
 * PHOTODIODE
-iphoto 0 pd dc 20u
+.param iin=20u
+iphoto 0 pd dc {iin}
 cpd pd 0 19f
 
 * CONTROL, static levels through the driver's resistance
@@ -19,11 +20,7 @@ rt0 low ctl_t0 1k
 rt1 high ctl_t1 1k
 rt2 low ctl_t2 1k
 
-* The supply current is all that enters the lane from the bench, photocurrent included, because the
-* photocurrent returns to vcc and would otherwise be subtracted. ngspice ties every node named gnd to
-* ground, so the lane's ground pin can't be measured apart.
-vin pd lane_in 0
-xlane lane_in outp outn ctl_pd ctl_pre ctl_fast ctl_t0 ctl_t1 ctl_t2 vcc vddd 0 kakora_lane
+xlane pd outp outn ctl_pd ctl_pre ctl_fast ctl_t0 ctl_t1 ctl_t2 vcc vddd 0 kakora_lane
 
 * LOAD, 100 ohm differential and the pads
 rload outp outn 100
@@ -36,17 +33,26 @@ cloadn outn 0 100f
 .options method=gear reltol=1e-4
 * SAVED NODES, the judged device terminals and what is measured
 .include $ROOT/build/benches/pd_save.inc
-.save v(pd) v(vcc) i(vin) i(vcc) i(vddd) i(vhigh) i(vlow)
+.save v(pd) v(vcc) i(vcc) i(vddd) i(vhigh) i(vlow)
 
 .control
+* SUPPLY CURRENT
+* What the supplies and the control drivers deliver. The photocurrent comes from its own source, so
+* it can only lower this sum, and only where it returns into a supply. The run is repeated in the dark
+* and the larger figure is kept, so a returned photocurrent can't hide leakage.
 tran 100p 200n
-let iin = i(vin) - i(vcc) - i(vddd) - i(vhigh) - i(vlow)
-meas tran ilane avg iin from=100n to=200n
-meas tran inpin avg v(pd) from=100n to=200n
-meas tran vccv avg v(vcc) from=100n to=200n
-let icc_ua = ilane * 1e6
-let in_below_vcc_v = vccv - inpin
-print icc_ua in_below_vcc_v
+let delivered = -(i(vcc) + i(vddd) + i(vhigh) + i(vlow))
+meas tran ilit avg delivered from=100n to=200n
 write pd.raw
+
+alter iphoto dc = 0
+tran 100p 200n
+let dark = -(i(vcc) + i(vddd) + i(vhigh) + i(vlow))
+meas tran idark avg dark from=100n to=200n
+let lit_ua = tran1.ilit * 1e6
+let dark_ua = idark * 1e6
+let returned_ua = dark_ua - lit_ua
+let icc_ua = (lit_ua + dark_ua + abs(lit_ua - dark_ua)) / 2
+print icc_ua lit_ua dark_ua returned_ua
 .endc
 .end

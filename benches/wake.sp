@@ -54,7 +54,7 @@ cloadn outn 0 100f
 .options method=gear reltol=1e-4
 * SAVED NODES, the judged device terminals and what is measured
 .include $ROOT/build/benches/wake_save.inc
-.save v(outp) v(outn) v(ready) v(wake) v(vddd) v(ctl_pd) v(ctl_pre) v(ctl_fast)
+.save v(pd) v(vcc) v(outp) v(outn) v(ready) v(wake) v(vddd) v(ctl_pd) v(ctl_pre) v(ctl_fast)
 
 .control
 set wr_vecnames

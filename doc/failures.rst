@@ -34,14 +34,46 @@ Vcb of the Cherry-Hooper input at hot corners
    DC (row vcb_dc).
 
 The input overshoots vcc at wake-up (open)
-   Between ``pdb`` rising and the follower sinks conducting, the photocurrent lifts ``in`` above
-   vcc and forward biases the collector-base junctions down the chain. In the wake bench at
-   ss_cold and 50 uA, ``in`` reaches vcc + 0.75 V 37 ns after the wake request, and the forward bias
-   peaks at 0.74 V on the TIA's Q1, 0.69 V on the Cherry-Hooper input and 0.50 V on the PA,
-   above 0.3 V for about 7 ns (12 ns on the PA). At the other corners and currents the largest
-   forward bias in the wake bench is 0.51 to 0.74 V. ``in`` stays below the 3.3 V rating of
-   sg13_hv and no row judges forward bias during wake-up; releasing the pull-ups only after the
-   bias is up would mend it.
+   The photocurrent returns through RF to the follower output ``outn``, which M5 holds at vcc in
+   power-down, so ``in`` sits I x RF above vcc there. Between ``pdb`` rising and the follower sinks
+   conducting, nothing takes the photocurrent, so it lifts ``in`` until Q1's collector-base
+   junction clamps it. The wake bench at tt (extracted TIA, rows ``in_over_vcc_wake`` and
+   ``vbc_wake``) gives:
+
+   ==========  ==================  =================================
+   Input DC    V(in) - V(vcc)      forward base-collector, wake-up
+   ==========  ==================  =================================
+   0 uA        0.137 V             0.567 V
+   20 uA       0.567 V             0.568 V
+   50 uA       0.675 V             0.674 V
+   ==========  ==================  =================================
+
+   The pd bench at tt gives 0.033 V at 20 uA and 0.162 V at 100 uA (row ``in_over_vcc_pd``), and
+   its supply current goes negative by the photocurrent (``lit_ua`` -100 uA at 100 uA), because
+   the photocurrent flows back into vcc.
+
+   The photocurrent must reach ground with ``in`` inside [vcc - 0.45 V, vcc]: higher forward
+   biases the photodiode, lower lets Q3 (base at c1, at vcc) conduct from vcc. A passive PMOS
+   clamp from ``in`` to ground with its gate on a vcc-referenced diode can't span 0 to 100 uA
+   within that window without 20 um or more of PMOS on ``in``, and in the dark it let Q3 feed
+   5.5 uA through it at ff_hot. We therefore drew up an active clamp in scratch decks (schematic
+   TIA in the lane, not yet in the cell): a PMOS diode and a long NMOS diode in series across the
+   local supply set a gate line 1 V below it for about 0.2 to 0.55 uA; a 4.8 um sense PMOS from
+   ``in`` on that line drives a 2 um NMOS sink from ``in`` to ground, with 100 kohm and 25 fF
+   from its gate for stability; its gate is held low once ``pre`` has fallen, so the clamp can
+   never pull on ``in`` in normal operation. M5 goes. Its figures from those scratch runs:
+
+   - pd bench: ``in`` 0.107 to 0.159 V below vcc at 20 and 100 uA over the five corners, supply
+     current 0.22 to 0.85 uA (0.85 uA at ff_hot and 100 uA), none of the photocurrent returned;
+   - wake bench at tt and 20 uA: ``in`` stays 0.095 V below vcc from the wake request on, the
+     offset at ready is 0.78 mV and wake-up takes 280.15 ns;
+   - at power-down entry the sinks stop before the clamp engages, and ``in`` still peaks 0.16 V
+     above vcc for a few nanoseconds;
+   - the forward bias during wake-up is then the post-amplifier's input pair, 0.56 V from 251 to
+     257 ns at tt and 20 uA, which the TIA's input does not cause.
+
+   The clamp costs 0.86 GHz of bandwidth at ss_hot on the schematic TIA (14.70 to 13.84 GHz,
+   code 4). It is not in the cell or its layout yet, so the rows stay open.
 
 The CB step distorts a step response
    The high-pass step of CB near 20 to 30 MHz made the settled level of a step response drift, so
@@ -214,3 +246,78 @@ Self-heating acts differently in .ac and in a transient (open)
    hand on scratch copies of the decks and cells, at tt only. Which view matches the silicon is
    not known here. The model keeps the .ac view, which gives the larger drop and a smaller PRBS-31
    eye, so its sensitivity errs on the safe side; the droop row stays on the transient.
+
+Supply and device ratings
+-------------------------
+
+Supply ripple became a differential input (open)
+   Ripple on vcc moves both TIA loads, so both follower outputs carry it, and RF brings it to
+   both inputs. CB held the dummy input at ground while the signal input followed ``outn``, so
+   the TIA amplified the difference. The psrr bench (10 mV on vcc, output over the 500 MHz
+   transimpedance, selected code 4, extracted TIA) gives:
+
+   =========  ===================  ===========
+   Corner     Input-referred       at
+   =========  ===================  ===========
+   tt         8.18 uA              3.47 GHz
+   ss_hot     7.44 uA              6.31 GHz
+   ss_cold    7.51 uA              2.63 GHz
+   ff_hot     8.99 uA              4.37 GHz
+   ff_cold    9.20 uA              2.51 GHz
+   =========  ===================  ===========
+
+   At tt the differential output is 12.8 mV at 10 MHz, 56.9 mV at 100 MHz, 64.9 mV at 1 GHz and
+   65.3 mV at 5 GHz. In scratch decks at tt (schematic TIA, code 4) we found:
+
+   - A 30 ohm, 20 pF filter on the loads alone leaves 48.4 mV at 100 MHz.
+   - CB returned to that filtered supply cuts 10 MHz to 1.2 mV, but the inputs still differ from
+     30 to 300 MHz (13 mV at 100 MHz, 1.85 uA at 166 MHz with 20 pF).
+   - The rest comes from the tail sink. At 0.35 to 0.5 V its output conductance is about 0.4 mS
+     (l = 0.5 um), so the pair's common-mode current follows the ripple on the inputs, and the
+     follower outputs carry about 0.9 of the local supply's ripple. With an ideal tail the
+     same circuit gives 1.7 mV at 100 MHz. Lengthening the sinks to l = 1 um halves the conductance
+     and gives 1.34 uA at tt and 1.71 uA at ss_hot, with 30 ohm and 40 pF.
+   - A replica of the output common mode takes that error out: 10 kohm from each collector to a
+     node that drives a third follower (Nx = 2, about 0.9 mA, collector on the filtered supply),
+     and CB returned to its emitter. With 30 ohm and 3 pF the scratch runs give 1.08 uA at tt,
+     1.24 uA at ss_hot, 1.04 uA at ss_cold, 1.12 uA at ff_hot and 1.04 uA at ff_cold, each at
+     9.55 GHz, with at most 0.9 mV of output below 1 GHz. The follower's collector must be on the
+     filtered supply: on vcc it gives 29 mV at 5 GHz.
+
+   The replica costs noise and bandwidth: at ss_hot, code 4, the schematic lane goes from
+   0.93 to 1.16 uA rms and from 17.1 to 15.4 GHz. Most of the noise is the 5 kohm at the replica's
+   base; 100 fF from that node to the filtered supply restores 0.95 uA and 16.0 GHz but lets
+   1.9 uA of ripple through near 1 GHz. The offset loop also injects 0.26 uA of ripple at 100 MHz and
+   2.8 uA at 5 GHz into ``inj`` (tt, 10 mV on vcc). None of this is in the cell yet.
+
+   The .ac of this bench is wrong below npn13G2's thermal pole near 30 MHz. A transient of the
+   same deck at tt and code 4 (extracted TIA, 10 mV at 10 MHz on vcc, amplitude fitted over 300
+   to 400 ns) gives 18.75 mV of differential output, against 12.77 mV from the .ac: 2.34 against
+   1.60 uA input-referred. The .ac reads low there by a factor of 1.47, as it does for the loop
+   gain, so a psrr figure taken below about 30 MHz needs that margin. The largest amplitudes,
+   before and after, lie above 1 GHz, where a transient agrees with the .ac (64.6 against
+   64.8 mV at 1 GHz, Design review, finding 25).
+
+The input pair runs above its open-base rating (open)
+   The input pair's VCE is VBE1 + VBE3 - I x RF whatever the supply, above npn13G2's 1.6 V
+   open-base rating at the cold corners. The base is driven from RF and the follower, a low
+   impedance, so this is the BVCER case. From the op bench (vce_max_v, extracted TIA) and an
+   operating point of the schematic lane at 20 uA (both halves of Q1 together):
+
+   =========  =========  ============  ============  ===============
+   Corner     VCE        Collector     Base          Q1 over Q3 beta
+   =========  =========  ============  ============  ===============
+   tt         1.658 V    0.772 mA      0.428 uA      1802 / 704
+   ss_hot     1.570 V    0.662 mA      1.771 uA      374 / 284
+   ss_cold    1.743 V    0.643 mA      0.410 uA      1568 / 615
+   ff_hot     1.553 V    0.936 mA      0.412 uA      2274 / 892
+   ff_cold    1.728 V    0.905 mA      -0.344 uA     reversed / 1915
+   =========  =========  ============  ============  ===============
+
+   At ff_cold the avalanche current out of the base exceeds the forward base current. The
+   follower and RF sink it, and the pair still works, but the gain and the offset move with it.
+   A drop in the local supply does not lower VCE. It moves c1, the inputs and the tail together,
+   and comes out of the tail's headroom (0.36 V at ss_cold with a 37 mV filter drop). A resistor
+   between Q1's collector and the follower's base would take I x R off VCE without touching the
+   tail. It was run only on the psrr bench (250 ohm, no change), not for VCE or bandwidth.
+

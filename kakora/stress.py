@@ -1,4 +1,4 @@
-"""Largest voltages across the kit's devices in a transient: HBT collector-base and base-collector, and any two MOS terminals."""
+"""Largest voltages across the kit's devices in a transient: HBT collector-base, base-collector and collector-emitter, any two MOS terminals, and an input node against its supply."""
 
 import argparse
 import re
@@ -155,6 +155,27 @@ def least_dc(found, waves, window):
     return result
 
 
+def collector_emitter(found, waves, window=None):
+    """(volts, device) of the largest V(C) - V(E) of any HBT."""
+    voltage = _reader(waves, window)
+    result = None
+    for kind, path, nodes in found:
+        if kind != "hbt":
+            continue
+        value = float(np.max(np.asarray(voltage(nodes["c"])) - np.asarray(voltage(nodes["e"]))))
+        if result is None or value > result[0]:
+            result = (value, path)
+    if result is None:
+        raise NetlistError("no HBT to judge")
+    return result
+
+
+def above(waves, node, supply, window=None):
+    """Largest V(node) - V(supply) over the window. Both must be saved."""
+    voltage = _reader(waves, window)
+    return float(np.max(np.asarray(voltage(node)) - np.asarray(voltage(supply))))
+
+
 def save_lines(found, kinds, command, cells=None):
     """.save cards for the terminals of the chosen kinds, so that a long transient keeps only what is judged."""
     nodes = dict.fromkeys(node for kind, _, terminals in found if kind in kinds for node in terminals.values() if node != "0")
@@ -178,10 +199,15 @@ def main(argv=None):
     parser.add_argument("--from", dest="start", type=float, help="window start, s")
     parser.add_argument("--to", dest="stop", type=float, help="window end, s")
     parser.add_argument("--dc", action="store_true", help="also the smallest mean HBT collector-base voltage over the window")
+    parser.add_argument("--vce", action="store_true", help="also the largest HBT collector-emitter voltage")
+    parser.add_argument("--input", help="also the largest voltage of this top-level node above --supply")
+    parser.add_argument("--supply", default="vcc", help="the top-level supply node that --input is held against")
     args = parser.parse_args(argv)
     kinds = args.kinds.split(",")
     if args.dc and ("hbt" not in kinds or args.start is None):
         parser.error("--dc needs the hbt kind and a window that starts once the circuit has settled (--from)")
+    if args.vce and "hbt" not in kinds:
+        parser.error("--vce needs the hbt kind")
     try:
         found = _found(args.netlists, kinds, args.cells)
         waves = rawfile.read(args.raw)
@@ -191,6 +217,10 @@ def main(argv=None):
             result["forward"] = forward(found, waves, window)
         if args.dc:
             result["dc"] = least_dc(found, waves, window)
+        if args.vce:
+            result["vce"] = collector_emitter(found, waves, window)
+        if args.input:
+            result["input"] = above(waves, args.input.lower(), args.supply.lower(), window)
     except (OSError, WaveformError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -208,6 +238,12 @@ def main(argv=None):
         value, path = result["dc"]
         print(f"{args.prefix}vcb_dc_min_v = {value:.5f}")
         print(f"* least hbt at dc: {path} cb")
+    if "vce" in result:
+        value, path = result["vce"]
+        print(f"{args.prefix}vce_max_v = {value:.5f}")
+        print(f"* largest hbt collector-emitter: {path}")
+    if "input" in result:
+        print(f"{args.prefix}in_over_{args.supply.lower()}_v = {result['input']:.5f}")
     return 0
 
 

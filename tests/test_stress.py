@@ -191,3 +191,41 @@ def test_save_cards_inside_cells(tmp_path, capsys):
     cards = [line for line in capsys.readouterr().out.splitlines() if line.startswith(".save")]
     assert ".save v(vb)" not in cards
     assert cards == [".save v(xdut.mid)", ".save v(in)", ".save v(xdut.x1.tail)", ".save v(out)", ".save v(xdut.x2.tail)"]
+
+
+# COLLECTOR-EMITTER VOLTAGE AND THE INPUT AGAINST ITS SUPPLY
+# Stage 1 runs at VCE = 0.9 + first, stage 2 at 0.9 + first + second with a 0.05 V spike, less any lift of its tail.
+@pytest.mark.parametrize("first, second, lift, value, who", [(1.2, 0.9, 0.0, 3.05, "xdut.x2.xq1"), (1.0, -0.6, 0.3, 1.9, "xdut.x1.xq1")])
+def test_collector_emitter_in_either_stage(tmp_path, first, second, lift, value, who):
+    names, columns = waves(first, second)
+    columns[names.index("v(xdut.x2.tail)")] += lift
+    path = tmp_path / "run.raw"
+    write_raw(path, names, columns)
+    assert stress.collector_emitter(found(), rawfile.read(path)) == (pytest.approx(value, abs=1e-9), who)
+
+
+def test_input_over_supply_on_the_command_line(tmp_path, capsys):
+    names, columns = waves(1.0, 1.0)
+    columns[names.index("v(in)")] = np.linspace(2.0, 2.6, len(columns[0]))
+    raw, deck = tmp_path / "run.raw", tmp_path / "deck.sp"
+    write_raw(raw, names, columns)
+    deck.write_text(NETLIST)
+    assert stress.main([str(raw), str(deck), "--input", "in", "--vce"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["in_over_vcc_v"]) == pytest.approx(0.1)
+    assert float(printed["vce_max_v"]) == pytest.approx(2.95)
+    # over the first half of the run the input stays 0.2 V below the supply
+    assert stress.main([str(raw), str(deck), "--input", "in", "--to", "0.5e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["in_over_vcc_v"]) == pytest.approx(-0.2)
+
+
+def test_input_or_supply_missing_fails(tmp_path):
+    names, columns = waves(1.0, 1.0)
+    raw, deck = tmp_path / "run.raw", tmp_path / "deck.sp"
+    write_raw(raw, names, columns)
+    deck.write_text(NETLIST)
+    assert stress.main([str(raw), str(deck), "--input", "nowhere"]) == 1
+    assert stress.main([str(raw), str(deck), "--input", "in", "--supply", "vdd"]) == 1
+    with pytest.raises(SystemExit):
+        stress.main([str(raw), str(deck), "--kinds", "lv", "--vce"])
