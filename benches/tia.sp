@@ -1,10 +1,10 @@
 kakora tia: TIA transimpedance alone, with the photodiode at its input and the Cherry-Hooper stage as its load
-* The lane at tt gives these: the bias block sends 107 uA, the offset loop returns the
+* The lane at tt gives these: the bias block sends 214 uA, the offset loop returns the
 * photodiode's 20 uA mean through inn, and the Cherry-Hooper stage's input is about 26 fF a side.
 
 * SUPPLY, BIAS AND CONTROL, active with the precharge switch open
 vcc vcc 0 {vdd}
-iref vcc ib 107u
+iref vcc ib 214u
 vpdb pdb 0 {vdd}
 vpre pre 0 0
 

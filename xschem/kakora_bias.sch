@@ -102,9 +102,13 @@ T {No boost leg for the TIA, whose tail must run at its own
 current while pre sets CB (else CB is precharged 0.2 V low),
 nor for the Cherry-Hooper stage, whose doubled drops while
 the TIA is still unbalanced put the PA input 1.2 V below
-its collector} 780 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -480 460 0 0 {name=MO1 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1:1, 100 uA} -450 512 0 0 0.2 0.2 {}
+its collector, nor for the post-amplifier and buffer, which
+then switched ahead of the stage feeding them} 780 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -480 460 0 0 {name=MO1 l=1u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2:1, 200 uA: the TIA's
+long sinks charge in
+step with the Cherry-
+Hooper stage's} -450 512 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -520 460 0 0 {name=l26 lab=pg}
 C {sg13g2_pr/sg13_hv_nmos.sym} -480 640 0 0 {name=MNO1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {output clamp} -550 665 0 0 0.2 0.2 {}
@@ -133,13 +137,6 @@ C {devices/lab_pin.sym} 60 690 0 1 {name=l36 lab=gnd}
 C {devices/capa.sym} 150 770 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 T {wire load estimate} 80 815 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 150 800 0 1 {name=l37 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 460 0 0 {name=MB3 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1:1, doubles the
-output while pre
-is high} 230 505 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 160 460 0 0 {name=l38 lab=pg}
-C {devices/lab_pin.sym} 220 410 0 1 {name=l39 lab=bst}
-C {devices/lab_pin.sym} 220 460 0 1 {name=l40 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 460 0 0 {name=MO4 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1:1, 100 uA} 370 512 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 460 0 0 {name=l41 lab=pg}
@@ -150,13 +147,6 @@ C {devices/lab_pin.sym} 360 690 0 1 {name=l43 lab=gnd}
 C {devices/capa.sym} 450 770 0 0 {name=C4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 T {wire load estimate} 380 815 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 450 800 0 1 {name=l44 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 460 0 0 {name=MB4 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1:1, doubles the
-output while pre
-is high} 530 505 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 460 460 0 0 {name=l45 lab=pg}
-C {devices/lab_pin.sym} 520 410 0 1 {name=l46 lab=bst}
-C {devices/lab_pin.sym} 520 460 0 1 {name=l47 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 460 0 0 {name=MO5 l=1u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1:1, 100 uA} 670 512 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 460 0 0 {name=l48 lab=pg}
@@ -282,11 +272,9 @@ N 20 640 0 640 {lab=pd}
 N 60 490 60 610 {lab=ib_pa}
 N 60 670 60 690 {lab=gnd}
 N 60 560 220 560 {lab=ib_pa}
-N 220 490 220 860 {lab=ib_pa}
+N 220 560 220 860 {lab=ib_pa}
 N 220 740 150 740 {lab=ib_pa}
 N 220 860 240 860 {lab=ib_pa}
-N 180 460 160 460 {lab=pg}
-N 220 430 220 410 {lab=bst}
 N 360 430 360 340 {lab=vcc}
 N 360 460 360 430 {lab=vcc}
 N 320 460 300 460 {lab=pg}
@@ -295,11 +283,9 @@ N 320 640 300 640 {lab=pd}
 N 360 490 360 610 {lab=ib_buf}
 N 360 670 360 690 {lab=gnd}
 N 360 560 520 560 {lab=ib_buf}
-N 520 490 520 860 {lab=ib_buf}
+N 520 560 520 860 {lab=ib_buf}
 N 520 740 450 740 {lab=ib_buf}
 N 520 860 540 860 {lab=ib_buf}
-N 480 460 460 460 {lab=pg}
-N 520 430 520 410 {lab=bst}
 N 660 430 660 340 {lab=vcc}
 N 660 460 660 430 {lab=vcc}
 N 620 460 600 460 {lab=pg}
@@ -313,3 +299,30 @@ N 820 740 750 740 {lab=ib_ocl}
 N 820 860 840 860 {lab=ib_ocl}
 N 780 460 760 460 {lab=pg}
 N 820 430 820 410 {lab=bst}
+T {PA AND BUFFER HOLD} 960 380 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 460 0 0 {name=MPP l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak pull-up, about 1 uA} 1040 505 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 460 0 0 {name=l60 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 640 0 0 {name=MSP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {senses ib_ch; hp falls once
+the Cherry-Hooper bias is up} 1040 680 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 640 0 0 {name=l61 lab=ib_ch}
+C {devices/lab_pin.sym} 1020 670 0 1 {name=l62 lab=gnd}
+C {devices/lab_wire.sym} 1020 560 0 0 {name=l63 lab=hp}
+N 1020 430 1020 340 {lab=vcc}
+N 1020 460 1020 430 {lab=vcc}
+N 1020 490 1020 610 {lab=hp}
+N 1020 640 1020 670 {lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 640 0 0 {name=MNO3B l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the PA off while hp is high} 80 700 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 160 640 0 0 {name=l64 lab=hp}
+C {devices/lab_pin.sym} 200 670 0 1 {name=l65 lab=gnd}
+N 200 610 200 560 {lab=ib_pa}
+N 200 640 200 670 {lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 640 0 0 {name=MNO4B l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the buffer off
+while hp is high} 380 700 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 460 640 0 0 {name=l66 lab=hp}
+C {devices/lab_pin.sym} 500 670 0 1 {name=l67 lab=gnd}
+N 500 610 500 560 {lab=ib_buf}
+N 500 640 500 670 {lab=gnd}
