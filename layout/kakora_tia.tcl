@@ -2,16 +2,28 @@ source layout/kakora.tcl
 
 # SIZES
 set nx_in 1                 ;# each half of Q1 and Q2
-set nx_out 2                ;# Q3, Q4
+set nx_out 2                ;# Q3, Q4 and the replica Q5
 set load {1 54 3}           ;# R1, R2 w l, in an odd number of segments
 set feedback {1 8}          ;# R3a, R3b, R4a, R4b w l
 set cb {25.6 25.6 6}        ;# C1 unit w l and count, in two rows
-set reference {5 0.5 1}     ;# M1 w l ng
-set tail {75 0.5 15}        ;# M2
-set follower {50 0.5 10}    ;# M3, M4
-set pullup {10 0.4 2}       ;# M5
-set pullup_inn {20 0.4 4}   ;# M6
+set filter {5 20}           ;# R5 w l
+set filter_cap 3            ;# C2 units of C1's size, a third row over C1
+set replica {1 2}           ;# R6, R7 w l
+set collector {2 4}         ;# R8 w l
+set bypass {10 10}          ;# C3 w l
+set reference {40 2 2}      ;# M1 w l ng
+set tail {300 2 15}         ;# M2
+set follower {40 0.5 8}     ;# M3, M4, M8
 set precharge {20 0.45 4}   ;# M7
+set clamp_reference {0.3 1.8 1}  ;# M9
+set clamp_bias {0.3 60 1}        ;# M10
+set sense {24 0.45 4}            ;# M11
+set sense_load {0.3 30 1}        ;# M12
+set clamp_sink {24 0.45 6}       ;# M13
+set hold {0.5 0.45 1}            ;# M14
+set hold_source {3 1.8 1}        ;# M15
+set hold_switch {2 0.45 1}       ;# M16
+set hold_diode {0.6 1.8 1}       ;# M17
 
 # DEVICES
 proc segment {size} {
@@ -22,20 +34,54 @@ proc mos {size} {
     lassign $size w l ng
     return "w=${w}u l=${l}u ng=$ng"
 }
+proc wl {size} {
+    lassign $size w l
+    return "w=${w}u l=${l}u"
+}
 devices kakora_tia [list \
     "kakora_tia_qin npn13G2 Nx=$nx_in" \
     "kakora_tia_qout npn13G2 Nx=$nx_out" \
     "kakora_tia_rload rsil [segment $load]" \
-    "kakora_tia_rfeedback rppd w=[lindex $feedback 0]u l=[lindex $feedback 1]u" \
+    "kakora_tia_rfeedback rppd [wl $feedback]" \
+    "kakora_tia_rfilter rsil [wl $filter]" \
+    "kakora_tia_rreplica rppd [wl $replica]" \
+    "kakora_tia_rcollector rppd [wl $collector]" \
     "kakora_tia_cb cmim w=[lindex $cb 0]u l=[lindex $cb 1]u" \
+    "kakora_tia_cbypass cmim [wl $bypass]" \
     "kakora_tia_mref nmosHV [mos $reference]" \
     "kakora_tia_mtail nmosHV [mos $tail]" \
     "kakora_tia_mfollower nmosHV [mos $follower]" \
-    "kakora_tia_mpullup pmosHV [mos $pullup]" \
-    "kakora_tia_mpullup_inn pmosHV [mos $pullup_inn]" \
-    "kakora_tia_mprecharge nmosHV [mos $precharge]"]
+    "kakora_tia_mprecharge nmosHV [mos $precharge]" \
+    "kakora_tia_mclampref pmosHV [mos $clamp_reference]" \
+    "kakora_tia_mclampbias nmosHV [mos $clamp_bias]" \
+    "kakora_tia_msense pmosHV [mos $sense]" \
+    "kakora_tia_msenseload nmosHV [mos $sense_load]" \
+    "kakora_tia_mclampsink nmosHV [mos $clamp_sink]" \
+    "kakora_tia_mhold nmosHV [mos $hold]" \
+    "kakora_tia_mholdsource pmosHV [mos $hold_source]" \
+    "kakora_tia_mholdswitch nmosHV [mos $hold_switch]" \
+    "kakora_tia_mholddiode nmosHV [mos $hold_diode]"]
 cellname create kakora_tia
 load kakora_tia
+
+# The centre of the n-th metal1 stripe of a placed MOS, counted from the left
+proc stripe {name n} {
+    return [centre [lindex [shapes_of $name m1] $n]]
+}
+
+# A gate contact on a poly tab under a long gate, at x. Returns the contact's height.
+proc gate_tab {name x} {
+    set bottom [lindex [shape $name poly 0] 1]
+    rect poly [expr {$x - 0.3}] [expr {$bottom - 0.52}] [expr {$x + 0.3}] $bottom
+    rect pc [expr {$x - 0.22}] [expr {$bottom - 0.44}] [expr {$x + 0.22}] [expr {$bottom - 0.08}]
+    return [expr {$bottom - 0.26}]
+}
+
+# A metal1 stub from the n-th stripe of a MOS to height y, 0.16 wide inside the stripe
+proc stripe_to {name n y} {
+    lassign [lindex [shapes_of $name m1] $n] x1 y1 x2 y2
+    rect m1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
+}
 
 # CHANNEL
 # The npn13G2 stand in two columns about x = 0. Metal2 tracks run up the channel between them.
@@ -49,49 +95,14 @@ set row 7.11
 # INPUT QUAD
 quad kakora_tia_qin $nx_in 5.3 $row {inp c1 tail} {inn c2 tail}
 
-# FOLLOWERS AND PULL-UPS
-# The pull-ups M5 and M6 stand outside the followers, each in its own well with a tie over it.
+# FOLLOWERS
 lassign [pair kakora_tia_qout $nx_out $row {c1 vcc outn} {c2 vcc outp}] offset pair_x pair_y
 set y [expr {$pair_y + 4.5}]
-foreach net {c1 c2 outn outp inn pdb} {
+foreach net {c1 c2 outn outp} {
     set line_y($net) $y
     set y [expr {$y + 0.8}]
 }
 set resistors_y [expr {$y + 0.8}]
-lassign $extent(kakora_tia_mpullup) - - pullup_right
-set x [expr {[lindex $extent(kakora_tia_qout) 0] - $offset - $pair_x - 2.5 - $pullup_right}]
-set pullup_y [expr {$pair_y - 2.5}]
-place M5 kakora_tia_mpullup $x $pullup_y
-lassign $extent(kakora_tia_mpullup_inn) - - pullup_inn_right
-place M6 kakora_tia_mpullup_inn [expr {$pullup_inn_right - $pullup_right - $x}] $pullup_y h
-set pullups {}
-foreach {name net} {M5 outn M6 inn} {
-    lassign [bars $name 0.25 0.75] source_y drain_y
-    set stripes [shapes_of $name m1]
-    set gates [shapes_of $name poly]
-    set tap_y [expr {[lindex $gates 0 3] + 1.2}]
-    foreach stripe [list [lindex $stripes 0] [lindex $stripes end]] {
-        lappend pullups [lindex [centre $stripe] 0] $source_y
-        via [lindex [centre $stripe] 0] $tap_y 1 2
-    }
-    set drain [lindex [centre [lindex $stripes 1]] 0]
-    vwire m2 $drain $drain_y $line_y($net)
-    via $drain $line_y($net) 2 3
-    on_line $net $line_y($net) $drain
-    set gate_y [gates $name]
-    set gate_x [expr {$name eq "M5" ? [lindex $gates 0 0] - 1.5 : [lindex $gates end 2] + 1.5}]
-    hwire m1 $gate_y $gate_x [lindex [centre [lindex $gates 0]] 0] 0.36
-    vwire m1 $gate_x $gate_y $line_y(pdb)
-    via $gate_x $line_y(pdb) 1 3
-    on_line pdb $line_y(pdb) $gate_x
-
-    # Well tie just over the device, on the source straps
-    set x1 [expr {[lindex $gates 0 0] - 0.9}]
-    set x2 [expr {[lindex $gates end 2] + 0.9}]
-    rect nwell [expr {$x1 - 0.4}] [expr {$pullup_y - 0.62}] [expr {$x2 + 0.4}] [expr {$tap_y + 0.75}]
-    rect nsd $x1 [expr {$tap_y - 0.35}] $x2 [expr {$tap_y + 0.35}]
-    rect nsc [expr {$x1 + 0.1}] [expr {$tap_y - 0.25}] [expr {$x2 - 0.1}] [expr {$tap_y + 0.25}]
-}
 
 # LOADS
 # R1 R2 side by side over the followers, with room between them for the vcc track
@@ -104,17 +115,36 @@ set last_load [expr {$load_count - 1}]
 foreach {name net} [list R1_$last_load c1 R2_0 c2] {
     to_line $name 0 $net $line_y($net) $column($net)
 }
-foreach net {c1 c2 outn outp inn} {
+foreach net {c1 c2 outn outp} {
     via $column($net) $line_y($net) 2 3
     on_track $net $line_y($net)
     on_line $net $line_y($net) $column($net)
 }
+
+# LOCAL SUPPLY
+# vccf is a metal4 bus over the loads' upper ends. R5 stands right of R2 from the vcc strap down
+# and reaches the bus on metal2 beside itself.
 set top [lindex [shape R1_0 m1 1] 3]
-set vcc_y [expr {$top + 2.5}]
-foreach {x source_y} $pullups {
-    vwire m2 $x $source_y [expr {$vcc_y + 0.5}]
-    via $x [expr {$vcc_y + 0.5}] 1 2
+set vccf_y [expr {$top + 0.9}]
+set vcc_y [expr {$top + 2.7}]
+foreach name [list R1_0 R2_$last_load] {
+    lassign [shape $name m1 1] x1 y1 x2 y2
+    rect m1 $x1 $y1 $x2 [expr {$vccf_y + 0.3}]
+    via [expr {($x1 + $x2) / 2.0}] $vccf_y 1 4
 }
+set vccf_left [lindex [shape R1_0 m1 1] 0]
+lassign $extent(kakora_tia_rfilter) filter_left - - filter_top
+set filter_x [expr {[lindex [shape R2_$last_load m1 1] 2] + 2.5 - $filter_left}]
+place R5 kakora_tia_rfilter $filter_x [expr {$vcc_y - 0.3 - $filter_top}]
+lassign [shape R5 m1 1] x1 y1 x2 y2
+rect m1 $x1 $y1 $x2 [expr {$vcc_y + 0.5}]
+lassign [shape R5 m1 0] x1 y1 x2 y2
+set foot_y [expr {($y1 + $y2) / 2.0}]
+set foot_x [expr {$x1 - 0.9}]
+rect m1 $foot_x [expr {$foot_y - 0.2}] $x2 [expr {$foot_y + 0.2}]
+via $foot_x $foot_y 1 2
+vwire m2 $foot_x $foot_y $vccf_y
+via $foot_x $vccf_y 2 4
 
 # FEEDBACK
 # R3a R4a R4b R3b under the quad, placed between the tracks that pass them. Lines above gather
@@ -164,42 +194,103 @@ set pre_right [expr {[lindex [shape M7 poly -1] 2] + 1.5}]
 hwire m1 $pre_y [lindex [shape M7 poly 0] 0] $pre_right 0.36
 
 # SINKS
-# M1 M3 | M2 | M4 in one row, the tail sink under the channel so that the tail track lands on its drains
-set sinks_y [expr {$rf_y(outn) - 4.0 - 5.0}]
+# M1 M3 | M2 | M4 M8 in one row, the tail sink under the channel so that the tail track lands on its
+# drains. The tail's fingers are four times as tall as the followers', so outn and outp reach
+# their sinks over it.
+lassign $extent(kakora_tia_mtail) tail_left - tail_right tail_top
+set sinks_y [expr {$rf_y(outn) - 2.4 - $tail_top}]
 set ground_y [expr {$sinks_y - 2.2}]
 set ground_top [expr {$ground_y + 1.0}]
-lassign $extent(kakora_tia_mtail) tail_left - tail_right
 place M2 kakora_tia_mtail [expr {-($tail_left + $tail_right) / 2.0}] $sinks_y
 lassign $extent(kakora_tia_mfollower) follower_left - follower_right
 set x [expr {($tail_right - $tail_left) / 2.0 + 1.0 - $follower_left}]
 place M4 kakora_tia_mfollower $x $sinks_y
 place M3 kakora_tia_mfollower [expr {-$x}] $sinks_y h
+place M8 kakora_tia_mfollower [expr {$x + $follower_right - $follower_left + 1.3}] $sinks_y
 lassign $extent(kakora_tia_mref) ref_left - ref_right
 set x [expr {[lindex [shapes_of M3 m1] 0 0] - 1.3 - $ref_right}]
 place M1 kakora_tia_mref $x $sinks_y
-foreach name {M1 M2 M3 M4} {
-    set drain_y [sink $name $ground_top]
+foreach name {M1 M2 M3 M4 M8} {
+    set drain_y($name) [sink $name $ground_top]
 }
-on_track tail $drain_y
-set y [expr {$sinks_y + 5.8}]
+on_track tail $drain_y(M2)
+set y [expr {$sinks_y + $tail_top + 0.8}]
 foreach {name net} {M3 outn M4 outp} {
-    set x [lindex [centre [lindex [shapes_of $name m1] [expr {$net eq "outn" ? "end-1" : 1}]]] 0]
-    vwire m2 $x $drain_y $y
+    set x [lindex [stripe $name [expr {$net eq "outn" ? "end-1" : 1}]] 0]
+    vwire m2 $x $drain_y($name) $y
     via $x $y 2 3
     via $column($net) $y 2 3
-    hwire m3 $y $x $column($net)
+    on_line sink_$net $y $x
+    on_line sink_$net $y $column($net)
     on_track $net $y
+    set sink_y($net) $y
     set y [expr {$y + 0.8}]
 }
+lassign [gate_line $sinks_y M1 M8] gate_y sinks_left sinks_right
 
-lassign [gate_line $sinks_y M1 M4] gate_y sinks_left sinks_right
+# REPLICA
+# Q5 stands over M8, its emitter cm running down to M8's drains. R6 and R7 side by side left of it
+# take the outn and outp lines to its base, m. R8 over it feeds its collector from vccf, and C3
+# over R8 holds the collector to vccf.
+set replica_x [expr {[lindex [stripe M8 0] 0] + 1.5}]
+place Q5 kakora_tia_qout $replica_x $pair_y
+lassign [shape Q5 m2 0] ex1 ey1 ex2 ey2
+set cm_x [expr {($ex1 + $ex2) / 2.0}]
+vwire m2 $cm_x [expr {($ey1 + $ey2) / 2.0}] $drain_y(M8) 0.6
+lassign $extent(kakora_tia_qout) q_left - q_right
+set base [shape Q5 m1 0]
+set m_y [expr {[lindex $base 1] + 0.12}]
+set r7_x [expr {$replica_x + $q_left - 2.0}]
+set r6_x [expr {$r7_x - 2.4}]
+place R6 kakora_tia_rreplica $r6_x [expr {$m_y + 1.0}]
+place R7 kakora_tia_rreplica $r7_x [expr {$m_y + 1.0}]
+foreach name {R6 R7} {
+    lassign [shape $name m1 0] x1 y1 x2 y2
+    rect m1 $x1 [expr {$m_y - 0.12}] $x2 $y2
+}
+hwire m1 $m_y [lindex [shape R6 m1 0] 0] [lindex $base 2] 0.24
+foreach {name net} {R6 outn R7 outp} {
+    lassign [centre [shape $name m1 1]] x y
+    via $x $y 1 2
+    vwire m2 $x $y $line_y($net)
+    via $x $line_y($net) 2 3
+    on_line $net $line_y($net) $x
+}
+lassign [shape Q5 m1 -1] cx1 cy1 cx2 cy2
+place R8 kakora_tia_rcollector [expr {$cx1 + 0.2}] [expr {$cy2 + 1.2}]
+lassign [shape R8 m1 0] x1 y1 x2 y2
+rect m1 $x1 $cy1 $x2 $y2
+lassign [centre [shape R8 m1 1]] x y
+via $x $y 1 2
+vwire m2 $x $y $vccf_y
+via $x $vccf_y 2 4
+set vccf_right [expr {$x + 0.5}]
+hwire m4 $vccf_y $vccf_left $vccf_right 1.0
 
-# CB
-# The units in two rows right of the core. One metal5 plate under them all is ground; the top
-# plates are joined on TopMetal1 and reach inn through a via stack left of the array.
+# C3 under the vccf bus, its lower plate on the bus
+lassign $bypass bypass_w bypass_l
+set bypass_x [expr {$replica_x - $bypass_w / 2.0 + 1.0}]
+set bypass_y [expr {$vccf_y - 1.2 - $bypass_l}]
+place C3 kakora_tia_cbypass $bypass_x $bypass_y
+rect m5 [expr {$bypass_x - 0.6}] [expr {$bypass_y + $bypass_l}] [expr {$bypass_x + $bypass_w + 0.6}] [expr {$vccf_y + 0.5}]
+for {set x [expr {$bypass_x + 0.5}]} {$x < $bypass_x + $bypass_w} {set x [expr {$x + 1.5}]} {
+    if {$x < $vccf_right - 0.5} {via $x $vccf_y 4 5 0.6}
+}
+# q5c: C3's top plate down to a stack right of Q5's collector
+set q5c_x [expr {$bypass_x + $bypass_w - 1.6}]
+set q5c_y [expr {($cy1 + $cy2) / 2.0}]
+rect m1 $cx2 $cy1 [expr {$q5c_x + 0.3}] $cy2
+via $q5c_x $q5c_y 1 6 2.0
+rect m6 [expr {$q5c_x - 1.5}] [expr {$q5c_y - 1.5}] [expr {$q5c_x + 1.5}] [expr {$bypass_y + 1.0}]
+
+# C1 AND C2
+# C1's units in two rows right of the core. Their top plates are joined on TopMetal1 and reach inn
+# through a via stack left of the array; their lower plates, one metal5 plate, are cm and reach
+# M8's drains on metal5. C2's units are a third row over them: top plates vccf, down to the bus;
+# lower plate ground, down the right edge to the ground strap.
 lassign $cb cb_w cb_l cb_count
 set columns [expr {($cb_count + 1) / 2}]
-set core_right [expr {max($sinks_right, [lindex [shapes_of M6 m1] end 2] + 2.0)}]
+set core_right [expr {max($sinks_right, [lindex [shape Q5 m1 -1] 2] + 3.0, $bypass_x + $bypass_w + 1.0)}]
 set cb_x [expr {$core_right + 6.0}]
 set cb_y [expr {$ground_top + 3.0}]
 set cb_pitch_x [expr {$cb_w + 1.66}]
@@ -209,7 +300,7 @@ for {set n 0} {$n < $cb_count} {incr n} {
 }
 set cb_right [expr {$cb_x + ($columns - 1) * $cb_pitch_x + $cb_w}]
 set cb_top [expr {$cb_y + $cb_pitch_y + $cb_l}]
-rect m5 [expr {$cb_x - 0.6}] [expr {$ground_y - 0.8}] [expr {$cb_right + 0.6}] [expr {$cb_top + 0.6}]
+rect m5 [expr {$cb_x - 0.6}] [expr {$cb_y - 0.6}] [expr {$cb_right + 0.6}] [expr {$cb_top + 0.6}]
 for {set n 0} {$n < $columns} {incr n} {
     set x [expr {$cb_x + $n * $cb_pitch_x}]
     rect m6 [expr {$x + $cb_w / 2.0 - 1.0}] $cb_y [expr {$x + $cb_w / 2.0 + 1.0}] $cb_top
@@ -221,36 +312,190 @@ set stack_x [expr {$cb_x - 4.0}]
 rect m6 [expr {$stack_x - 1.5}] [expr {min($rf_y(inn), $y) - 1.5}] [expr {$stack_x + 1.5}] [expr {max($rf_y(inn), $y) + 1.5}]
 via $stack_x $rf_y(inn) 3 6 2.0
 on_line rf_inn $rf_y(inn) $stack_x
-for {set x [expr {$cb_x + 1.0}]} {$x < $cb_right} {set x [expr {$x + 3.0}]} {
-    via $x [expr {$ground_y - 0.3}] 2 5 1.0
-}
+via $cm_x $drain_y(M8) 2 5 0.6
+hwire m5 $drain_y(M8) $cm_x $cb_x 1.0
 
-# The outp line reaches out to its port, since no pull-up lands on it
-on_line outp $line_y(outp) [expr {$column(outp) * 2.0}]
+set cf_y [expr {$cb_top + 1.66 + 1.2}]
+for {set n 0} {$n < $filter_cap} {incr n} {
+    place C2_$n kakora_tia_cb [expr {$cb_x + $n * $cb_pitch_x}] $cf_y
+}
+set cf_top [expr {$cf_y + $cb_l}]
+set cf_right [expr {$cb_x + ($filter_cap - 1) * $cb_pitch_x + $cb_w}]
+set y [expr {$cf_y + $cb_l / 2.0}]
+set vccf_stack [expr {$cb_x - 3.3}]
+rect m6 [expr {$vccf_stack - 1.2}] [expr {$y - 1.0}] $cf_right [expr {$y + 1.0}]
+rect m6 [expr {$vccf_stack - 1.5}] [expr {$y - 1.0}] [expr {$vccf_stack + 1.2}] [expr {$vccf_y + 1.5}]
+hwire m4 $vccf_y $vccf_right $vccf_stack 1.0
+via $vccf_stack $vccf_y 4 6 2.0
+set edge [expr {max($cb_right, $cf_right) + 3.0}]
+rect m5 [expr {$cb_x - 0.6}] [expr {$cf_y - 0.6}] [expr {$edge + 1.0}] [expr {$cf_top + 0.6}]
+rect m5 [expr {$edge - 1.0}] [expr {$ground_y - 1.0}] [expr {$edge + 1.0}] [expr {$cf_top + 0.6}]
+via $edge $ground_y 2 5 1.0
+
+# INPUT CLAMP
+# Its n-channel devices stand in the sink row left of M1, M13's drains on the outn stub over the
+# tail, and the p-channel devices share one well over them, M11's sources on the outn line. M10 and
+# M12, long and narrow, lie under the ground strap. r, d and dq run between them on metal2 down the
+# left edge, cross over on metal3, and pass the strap on metal3.
+lassign $extent(kakora_tia_mclampsink) - - sink_right
+set clamp_right [expr {[lindex [shape M1 poly 0] 0] - 2.6}]
+place M13 kakora_tia_mclampsink [expr {$clamp_right - $sink_right}] $sinks_y
+set drain_y(M13) [sink M13 $ground_top]
+set x [lindex [stripe M13 1] 0]
+vwire m2 $x $drain_y(M13) $sink_y(outn)
+via $x $sink_y(outn) 2 3
+on_line sink_outn $sink_y(outn) $x
+set sink_gate [shape M13 poly 0]
+set d_x [expr {[lindex $sink_gate 0] - 1.2}]
+hwire m1 $gate_y $d_x [lindex $sink_gate 0] 0.36
+via $d_x $gate_y 1 2
+
+# hold: M14 (d to dq) and M16 (dq to dqm) under pdb, M17 the dqm diode
+lassign $extent(kakora_tia_mhold) - - hold_right
+place M14 kakora_tia_mhold [expr {$d_x - 1.2 - $hold_right}] $sinks_y
+lassign $extent(kakora_tia_mholdswitch) - - switch_right
+place M16 kakora_tia_mholdswitch [expr {[lindex [shapes_of M14 m1] 0 0] - 1.6 - $switch_right}] $sinks_y
+lassign $extent(kakora_tia_mholddiode) diode_left - diode_right
+place M17 kakora_tia_mholddiode [expr {[lindex [shapes_of M16 m1] 0 0] - 1.6 - $diode_right}] $sinks_y
+foreach name {M14 M16 M17} {
+    set gate_row($name) [gates $name]
+}
+hwire m1 $gate_y [lindex [shape M16 poly 0] 0] [lindex [shape M14 poly 0] 2] 0.36
+set pdb_x [expr {([lindex [stripe M16 1] 0] + [lindex [stripe M14 0] 0]) / 2.0}]
+via $pdb_x $gate_y 1 3
+set d_top [expr {$sinks_y + 1.3}]
+stripe_to M14 1 $d_top
+hwire m1 $d_top [lindex [stripe M14 1] 0] $d_x 0.3
+via $d_x $d_top 1 2
+vwire m2 $d_x $gate_y $d_top
+set dq_y [expr {$sinks_y + 0.25}]
+rect m1 [lindex [shapes_of M16 m1] 1 0] [expr {$dq_y - 0.15}] [lindex [shapes_of M14 m1] 0 2] [expr {$dq_y + 0.15}]
+set dqm_y [expr {$sinks_y + 0.3}]
+rect m1 [lindex [shapes_of M17 m1] 1 0] [expr {$dqm_y - 0.15}] [lindex [shapes_of M16 m1] 0 2] [expr {$dqm_y + 0.15}]
+lassign [lindex [shapes_of M17 m1] 1] x1 y1 x2 y2
+rect m1 [expr {[lindex [shape M17 poly 0] 2] - 0.3}] [expr {$gate_row(M17) - 0.18}] $x2 $y1
+stripe_to M17 1 [expr {$gate_row(M17) - 0.18}]
+stripe_to M17 0 $ground_top
+
+# p-channel devices over them: M15 M9 M11 in one well, the tap over them
+lassign $extent(kakora_tia_msense) - - sense_right sense_top
+set pmos_y [expr {$pair_y - 3.0}]
+place M11 kakora_tia_msense [expr {$clamp_right - $sense_right}] $pmos_y
+lassign $extent(kakora_tia_mclampref) - - ref_right_p
+place M9 kakora_tia_mclampref [expr {[lindex [shapes_of M11 m1] 0 0] - 2.0 - $ref_right_p}] $pmos_y
+lassign $extent(kakora_tia_mholdsource) hold_left_p - hold_right_p
+place M15 kakora_tia_mholdsource [expr {[lindex [shapes_of M9 m1] 0 0] - 2.0 - $hold_right_p}] $pmos_y
+lassign [bars M11 0.25 0.75] sense_source_y sense_drain_y
+foreach name {M15 M9 M11} {
+    set gate_row($name) [gates $name]
+}
+hwire m1 $gate_row(M15) [lindex [shape M15 poly 0] 0] [lindex [shape M11 poly -1] 2] 0.36
+lassign [lindex [shapes_of M9 m1] 1] x1 y1 x2 y2
+rect m1 $x1 [expr {$gate_row(M9) - 0.18}] $x2 $y2
+set tap_y [expr {$pmos_y + $sense_top + 1.0}]
+set well_left [expr {[lindex [shapes_of M15 m1] 0 0] - 1.0}]
+set well_right [expr {[lindex [shapes_of M11 m1] end 2] + 1.0}]
+rect nwell [expr {$well_left - 0.4}] [expr {$pmos_y - 0.62}] [expr {$well_right + 0.4}] [expr {$tap_y + 0.75}]
+rect nsd $well_left [expr {$tap_y - 0.35}] $well_right [expr {$tap_y + 0.35}]
+rect nsc [expr {$well_left + 0.1}] [expr {$tap_y - 0.25}] [expr {$well_right - 0.1}] [expr {$tap_y + 0.25}]
+foreach name {M15 M9} {
+    lassign [stripe $name 0] x y
+    via $x $y 1 2
+    vwire m2 $x $y [expr {$vcc_y + 0.5}]
+    via $x $tap_y 1 2
+    via $x [expr {$vcc_y + 0.5}] 1 2
+}
+lassign [stripe M11 0] x -
+vwire m2 $x $sense_source_y $line_y(outn)
+via $x $line_y(outn) 2 3
+on_line outn $line_y(outn) $x
+
+# the left edge: r, d and dq
+set r_x [expr {min([lindex [shape M17 m1 0] 0], $well_left - 0.4) - 1.6}]
+set dqv_x [expr {$r_x - 1.0}]
+set dv_x [expr {$r_x - 2.0}]
+set d_line [expr {$line_y(outp) + 1.0}]
+lassign [stripe M11 1] x -
+vwire m2 $x $sense_drain_y $d_line
+via $x $d_line 2 3
+hwire m3 $d_line $dv_x $x
+via $dv_x $d_line 2 3
+hwire m1 $gate_row(M15) $r_x [lindex [shape M15 poly 0] 0] 0.36
+via $r_x $gate_row(M15) 1 2
+lassign [stripe M15 1] x y
+set dq_line [expr {$gate_row(M15) - 1.0}]
+via $x $y 1 3
+vwire m3 $x $y $dq_line
+hwire m3 $dq_line $dqv_x $x
+via $dqv_x $dq_line 2 3
+set dq_x [lindex [stripe M14 0] 0]
+set low_y [expr {$sinks_y + 6.0}]
+vwire m2 $dqv_x $dq_line $low_y
+via $dqv_x $low_y 2 3
+hwire m3 $low_y $dqv_x $dq_x
+via $dq_x $low_y 2 3
+vwire m2 $dq_x $low_y $dq_y
+via $dq_x $dq_y 1 2
+set mid_y [expr {$sinks_y + 7.0}]
+vwire m2 $dv_x $d_line $mid_y
+via $dv_x $mid_y 2 3
+hwire m3 $mid_y $dv_x $d_x
+via $d_x $mid_y 2 3
+vwire m2 $d_x $mid_y $d_top
+
+# M12 and M10 under the strap: d and r at their left ends, ground at their right ends
+lassign $extent(kakora_tia_msenseload) - - - load_top
+set m12_y [expr {$ground_y - 2.0 - $load_top}]
+set m10_y [expr {$m12_y - 2.4}]
+set long_x [expr {$dv_x - 3.0}]
+place M12 kakora_tia_msenseload $long_x $m12_y
+place M10 kakora_tia_mclampbias $long_x $m10_y
+foreach name {M12 M10} {
+    lassign [lindex [shapes_of $name m1] end] x1 y1 x2 y2
+    rect m1 $x1 $y1 $x2 [expr {$ground_y - 0.9}]
+    set tab_y($name) [gate_tab $name $r_x]
+}
+vwire m2 $r_x $tab_y(M10) $tab_y(M12)
+via $r_x $tab_y(M10) 1 2
+via $r_x $tab_y(M12) 1 3
+set over_strap [expr {$ground_top + 1.0}]
+vwire m3 $r_x $tab_y(M12) $over_strap
+via $r_x $over_strap 2 3
+vwire m2 $r_x $over_strap $gate_row(M15)
+lassign [lindex [shapes_of M10 m1] 0] x1 y1 x2 y2
+rect m1 $x1 [expr {$tab_y(M10) - 0.18}] [expr {$r_x + 0.22}] $y2
+lassign [lindex [shapes_of M12 m1] 0] x1 y1 x2 y2
+set y [expr {($y1 + $y2) / 2.0}]
+rect m1 $x1 $y1 [expr {$dv_x + 0.2}] $y2
+via $dv_x $y 1 3
+vwire m3 $dv_x $y $over_strap
+via $dv_x $over_strap 2 3
+vwire m2 $dv_x $over_strap $mid_y
+
+# vcc track of the followers' collectors
+via $column(vcc) [expr {$vcc_y + 0.5}] 1 2
 on_track vcc [expr {$vcc_y + 0.5}]
+
 finish
 
 # SUPPLIES AND PORTS
-set left [expr {min([lindex [shapes_of M5 m1] 0 0], $sinks_left) - 3.0}]
-set right [expr {$cb_right + 2.0}]
+set left [expr {$long_x - 2.0}]
+set right [expr {$edge + 2.0}]
 ground_strap $left $right $ground_y $ground_top
-foreach name [list R1_0 R2_$last_load] {
-    lassign [shape $name m1 1] x1 y1 x2 y2
-    rect m1 $x1 $y1 $x2 $vcc_y
-}
-via $column(vcc) [expr {$vcc_y + 0.5}] 1 2
 pin vcc m1 $left $vcc_y $right [expr {$vcc_y + 2.0}]
-pin ib m1 $left [expr {$gate_y - 0.18}] [expr {$left + 0.8}] [expr {$gate_y + 0.18}]
-hwire m1 $gate_y $left $sinks_left 0.36
+set ib_right [expr {$cb_x - 1.5}]
+hwire m1 $gate_y $sinks_right $ib_right 0.36
+pin ib m1 [expr {$ib_right - 0.8}] [expr {$gate_y - 0.18}] $ib_right [expr {$gate_y + 0.18}]
 pin pre m1 [expr {$pre_right - 0.6}] [expr {$pre_y - 0.18}] $pre_right [expr {$pre_y + 0.18}]
+pin pdb m3 [expr {$pdb_x - 0.3}] [expr {$gate_y - 0.3}] [expr {$pdb_x + 0.3}] [expr {$gate_y + 0.3}]
 
 # Signal ports sit on the lines at the channel, to be reached from above.
 foreach net {inp inn} {
     set x [expr {$column($net) * 2.0}]
     pin $net m3 [expr {$x - 0.4}] [expr {$rf_y($net) - 0.2}] [expr {$x + 0.4}] [expr {$rf_y($net) + 0.2}]
 }
-foreach net {outn outp pdb} {
-    set x [expr {$net eq "pdb" ? 0.0 : $column($net) * 2.0}]
+foreach net {outn outp} {
+    set x [expr {$column($net) * 2.0}]
     pin $net m3 [expr {$x - 0.4}] [expr {$line_y($net) - 0.2}] [expr {$x + 0.4}] [expr {$line_y($net) + 0.2}]
 }
 

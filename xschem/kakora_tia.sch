@@ -7,7 +7,8 @@ E {}
 T {INPUT PAIR} -120 -270 0 0 0.35 0.35 {}
 T {INPUT CLAMP, ACTIVE IN POWER-DOWN} -1480 420 0 0 0.35 0.35 {}
 T {LOCAL SUPPLY} -300 -700 0 0 0.35 0.35 {}
-T {REPLICA OF THE OUTPUT COMMON MODE} 700 300 0 0 0.35 0.35 {}
+T {REPLICA OF THE OUTPUT
+COMMON MODE} 620 300 0 0 0.35 0.35 {}
 T {BIAS} -760 700 0 0 0.35 0.35 {}
 T {PRECHARGE} 300 -10 0 0 0.35 0.35 {}
 C {devices/ipin.sym} -1520 250 0 0 {name=p1 lab=inp}
@@ -164,16 +165,17 @@ N 1200 330 1200 380 {}
 N 1200 380 900 380 {}
 N 900 380 900 430 {}
 C {devices/lab_wire.sym} 1060 380 0 0 {name=l19 lab=q5c}
-C {sg13g2_pr/cap_cmim.sym} 1100 420 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-N 1100 380 1100 390 {}
-C {devices/lab_pin.sym} 1100 450 0 0 {name=l20 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1100 300 2 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+N 1100 330 1100 380 {}
+N 1100 270 1100 200 {}
+N 1100 200 1200 200 {}
 T {Q5 Nx=2 at 1 mA follows
 the common mode onto CB} 660 395 0 0 0.2 0.2 {}
 T {530 ohm: Q5 keeps
 1.5 V VCE, 0.6 V VCB} 1220 180 0 0 0.2 0.2 {}
-T {150 fF holds Q5's
-collector at high
-frequency} 1120 470 0 0 0.2 0.2 {}
+T {C3 150 fF holds Q5's
+collector to vccf at
+high frequency} 880 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -720 560 0 0 {name=M1 l=2u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 560 0 0 {name=M3 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 560 0 0 {name=M2 l=2u w=300u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -218,9 +220,9 @@ N -1460 -420 -1480 -420 {}
 N -1480 -420 -1480 -470 {}
 N -1480 -470 -1420 -470 {}
 N -1420 -420 -1420 -390 {}
-C {devices/lab_pin.sym} -1420 -390 0 0 {name=l21 lab=gnd}
+C {devices/lab_pin.sym} -1420 -390 0 0 {name=l20 lab=gnd}
 N -1420 -500 -1000 -500 {}
-C {devices/lab_wire.sym} -1360 -500 0 0 {name=l22 lab=r}
+C {devices/lab_wire.sym} -1360 -500 0 0 {name=l21 lab=r}
 T {M9: VSG about 0.25 V above
 M11's, so outn settles about
 0.25 V below vcc; M10: 0.2 to
@@ -230,22 +232,22 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -1260 20 0 0 {name=M11 l=0.45u w=24u ng=4 m=1 mod
 N -1240 -40 -1240 -10 {}
 N -1300 -500 -1300 20 {}
 N -1300 20 -1280 20 {}
-C {devices/lab_pin.sym} -1180 20 0 1 {name=l23 lab=vcc}
+C {devices/lab_pin.sym} -1180 20 0 1 {name=l22 lab=vcc}
 N -1240 20 -1180 20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1260 140 0 0 {name=M12 l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -1300 20 -1300 140 {}
 N -1300 140 -1280 140 {}
 N -1240 50 -1240 110 {}
 N -1240 140 -1240 170 {}
-C {devices/lab_pin.sym} -1240 170 0 0 {name=l24 lab=gnd}
+C {devices/lab_pin.sym} -1240 170 0 0 {name=l23 lab=gnd}
 N -1240 80 -680 80 {}
-C {devices/lab_wire.sym} -1000 80 0 0 {name=l25 lab=d}
+C {devices/lab_wire.sym} -1000 80 0 0 {name=l24 lab=d}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1120 140 0 0 {name=M13 l=0.45u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -1100 -40 -1100 110 {}
 N -1160 80 -1160 140 {}
 N -1160 140 -1140 140 {}
 N -1100 140 -1100 170 {}
-C {devices/lab_pin.sym} -1100 170 0 0 {name=l26 lab=gnd}
+C {devices/lab_pin.sym} -1100 170 0 0 {name=l25 lab=gnd}
 T {M11 senses outn, 24 um, bulk on vcc; M12 loads it
 with twice the reference current; M13 sinks
 up to 0.1 mA from outn in power-down} -1280 200 0 0 0.2 0.2 {}
@@ -255,24 +257,24 @@ N -940 -620 -940 -650 {}
 N -980 -620 -1000 -620 {}
 N -1000 -620 -1000 -500 {}
 N -940 -590 -940 -410 {}
-C {devices/lab_wire.sym} -940 -520 0 0 {name=l27 lab=dq}
+C {devices/lab_wire.sym} -940 -520 0 0 {name=l26 lab=dq}
 C {sg13g2_pr/sg13_hv_nmos.sym} -960 -380 0 0 {name=M16 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -980 -380 0 0 {name=l28 lab=pdb}
+C {devices/lab_pin.sym} -980 -380 0 0 {name=l27 lab=pdb}
 N -940 -380 -880 -380 {}
-C {devices/lab_pin.sym} -880 -380 0 1 {name=l29 lab=gnd}
+C {devices/lab_pin.sym} -880 -380 0 1 {name=l28 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -960 -260 0 0 {name=M17 l=1.8u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -940 -350 -940 -290 {}
-C {devices/lab_wire.sym} -940 -330 0 0 {name=l30 lab=dqm}
+C {devices/lab_wire.sym} -940 -330 0 0 {name=l29 lab=dqm}
 N -980 -260 -1000 -260 {}
 N -1000 -260 -1000 -320 {}
 N -1000 -320 -940 -320 {}
 N -940 -260 -940 -230 {}
-C {devices/lab_pin.sym} -940 -230 0 0 {name=l31 lab=gnd}
+C {devices/lab_pin.sym} -940 -230 0 0 {name=l30 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -700 -430 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -940 -460 -680 -460 {}
-C {devices/lab_pin.sym} -720 -430 0 0 {name=l32 lab=pdb}
+C {devices/lab_pin.sym} -720 -430 0 0 {name=l31 lab=pdb}
 N -680 -430 -640 -430 {}
-C {devices/lab_pin.sym} -640 -430 0 1 {name=l33 lab=gnd}
+C {devices/lab_pin.sym} -640 -430 0 1 {name=l32 lab=gnd}
 N -680 -400 -680 80 {}
 T {M15: 10 x reference,
 only while pdb is high
