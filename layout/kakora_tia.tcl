@@ -11,8 +11,8 @@ set filter_cap 3            ;# C2 units of C1's size, a third row over C1
 set replica {1 2}           ;# R6, R7 w l
 set collector {2 4}         ;# R8 w l
 set bypass {10 10}          ;# C3 w l
-set reference {40 2 2}      ;# M1 w l ng
-set tail {300 2 15}         ;# M2
+set reference {20 1 2}      ;# M1 w l ng
+set tail {150 1 15}         ;# M2
 set follower {40 0.5 8}     ;# M3, M4, M8
 set precharge {20 0.45 4}   ;# M7
 set clamp_reference {0.3 1.8 1}  ;# M9
@@ -83,6 +83,22 @@ proc stripe_to {name n y} {
     rect m1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
 }
 
+# A sink whose gate bar lies over its fingers rather than under them, so that the gate line under
+# the row passes it. Returns the drain bar's height and the gate contact row's.
+proc sink_gated_above {name ground_top} {
+    lassign [bars $name] source_y drain_y
+    set stripes [shapes_of $name m1]
+    rect m2 [expr {[lindex [centre [lindex $stripes 0]] 0] - 0.18}] $ground_top \
+        [expr {[lindex [centre [lindex $stripes end]] 0] + 0.18}] [expr {$source_y + 0.18}]
+    set gates [shapes_of $name poly]
+    set left [lindex $gates 0 0]
+    set right [lindex $gates end 2]
+    set top [lindex $gates 0 3]
+    rect poly $left $top $right [expr {$top + 0.52}]
+    rect pc [expr {$left + 0.08}] [expr {$top + 0.08}] [expr {$right - 0.08}] [expr {$top + 0.44}]
+    return [list $drain_y [expr {$top + 0.26}]]
+}
+
 # CHANNEL
 # The npn13G2 stand in two columns about x = 0. Metal2 tracks run up the channel between them.
 # inp has quiet neighbours at a wider spacing, because each fF on it costs bandwidth.
@@ -102,7 +118,23 @@ foreach net {c1 c2 outn outp} {
     set line_y($net) $y
     set y [expr {$y + 0.8}]
 }
-set resistors_y [expr {$y + 0.8}]
+
+# R6 and R7 over the lines, either side of the loads' drops to c1 and c2: outn and outp up to their
+# lower ends, their upper ends joined on metal3 as m
+lassign $replica replica_w replica_l
+lassign $extent(kakora_tia_rreplica) - replica_bottom - replica_top
+set replica_y [expr {$line_y(outp) + 1.2 - $replica_bottom}]
+foreach {name net x} {R6 outn -3.9 R7 outp 3.9} {
+    place $name kakora_tia_rreplica [expr {$x - $replica_w / 2.0}] $replica_y
+    lassign [shape $name m1 0] x1 y1 x2 y2
+    rect m1 [expr {$x - 0.2}] [expr {$line_y($net) - 0.2}] [expr {$x + 0.2}] $y2
+    via $x $line_y($net) 1 3
+    on_line $net $line_y($net) $x
+    lassign [centre [shape $name m1 1]] x m_y
+    via $x $m_y 1 3
+    on_line m $m_y $x
+}
+set resistors_y [expr {$replica_y + $replica_top + 1.2}]
 
 # LOADS
 # R1 R2 side by side over the followers, with room between them for the vcc track
@@ -194,7 +226,7 @@ set pre_right [expr {[lindex [shape M7 poly -1] 2] + 1.5}]
 hwire m1 $pre_y [lindex [shape M7 poly 0] 0] $pre_right 0.36
 
 # SINKS
-# M1 M3 | M2 | M4 M8 in one row, the tail sink under the channel so that the tail track lands on its
+# M1 M13 M3 | M2 | M4 M8 in one row, the tail sink under the channel so that the tail track lands on its
 # drains. The tail's fingers are four times as tall as the followers', so outn and outp reach
 # their sinks over it.
 lassign $extent(kakora_tia_mtail) tail_left - tail_right tail_top
@@ -207,12 +239,15 @@ set x [expr {($tail_right - $tail_left) / 2.0 + 1.0 - $follower_left}]
 place M4 kakora_tia_mfollower $x $sinks_y
 place M3 kakora_tia_mfollower [expr {-$x}] $sinks_y h
 place M8 kakora_tia_mfollower [expr {$x + $follower_right - $follower_left + 1.3}] $sinks_y
+lassign $extent(kakora_tia_mclampsink) - - sink_right
+place M13 kakora_tia_mclampsink [expr {[lindex [shapes_of M3 m1] 0 0] - 1.3 - $sink_right}] $sinks_y
 lassign $extent(kakora_tia_mref) ref_left - ref_right
-set x [expr {[lindex [shapes_of M3 m1] 0 0] - 1.3 - $ref_right}]
+set x [expr {[lindex [shapes_of M13 m1] 0 0] - 1.3 - $ref_right}]
 place M1 kakora_tia_mref $x $sinks_y
 foreach name {M1 M2 M3 M4 M8} {
     set drain_y($name) [sink $name $ground_top]
 }
+lassign [sink_gated_above M13 $ground_top] drain_y(M13) sink_gate_y
 on_track tail $drain_y(M2)
 set y [expr {$sinks_y + $tail_top + 0.8}]
 foreach {name net} {M3 outn M4 outp} {
@@ -223,39 +258,42 @@ foreach {name net} {M3 outn M4 outp} {
     on_line sink_$net $y $x
     on_line sink_$net $y $column($net)
     on_track $net $y
+    if {$net eq "outn"} {
+        set x [lindex [stripe M13 1] 0]
+        vwire m2 $x $drain_y(M13) $y
+        via $x $y 2 3
+        on_line sink_$net $y $x
+    }
     set sink_y($net) $y
     set y [expr {$y + 0.8}]
 }
 lassign [gate_line $sinks_y M1 M8] gate_y sinks_left sinks_right
 
 # REPLICA
-# Q5 stands over M8, its emitter cm running down to M8's drains. R6 and R7 side by side left of it
-# take the outn and outp lines to its base, m. R8 over it feeds its collector from vccf, and C3
-# over R8 holds the collector to vccf.
-set replica_x [expr {[lindex [stripe M8 0] 0] + 1.5}]
+# Q5 stands right of Q4. m comes over on metal3 from R6 and R7 and down beside Q5 to its base; its
+# emitter, cm, runs down on metal2, over the sink row's stubs on metal3, and down to M8's drains. R8
+# over Q5 feeds its collector from vccf, and C3 under the vccf bus holds the collector to vccf.
+lassign $extent(kakora_tia_qout) q_left - q_right
+set replica_x [expr {$pair_x - $offset + $q_right + 1.5 - $q_left}]
 place Q5 kakora_tia_qout $replica_x $pair_y
+set base [shape Q5 m1 0]
+set base_y [expr {([lindex $base 1] + [lindex $base 3]) / 2.0}]
+set m_x [expr {$replica_x + $q_left - 0.6}]
+via $m_x $m_y 2 3
+on_line m $m_y $m_x
+vwire m2 $m_x $m_y $base_y
+via $m_x $base_y 1 2
+hwire m1 $base_y $m_x [lindex $base 0] 0.24
 lassign [shape Q5 m2 0] ex1 ey1 ex2 ey2
 set cm_x [expr {($ex1 + $ex2) / 2.0}]
-vwire m2 $cm_x [expr {($ey1 + $ey2) / 2.0}] $drain_y(M8) 0.6
-lassign $extent(kakora_tia_qout) q_left - q_right
-set base [shape Q5 m1 0]
-set m_y [expr {[lindex $base 1] + 0.12}]
-set r7_x [expr {$replica_x + $q_left - 2.0}]
-set r6_x [expr {$r7_x - 2.4}]
-place R6 kakora_tia_rreplica $r6_x [expr {$m_y + 1.0}]
-place R7 kakora_tia_rreplica $r7_x [expr {$m_y + 1.0}]
-foreach name {R6 R7} {
-    lassign [shape $name m1 0] x1 y1 x2 y2
-    rect m1 $x1 [expr {$m_y - 0.12}] $x2 $y2
-}
-hwire m1 $m_y [lindex [shape R6 m1 0] 0] [lindex $base 2] 0.24
-foreach {name net} {R6 outn R7 outp} {
-    lassign [centre [shape $name m1 1]] x y
-    via $x $y 1 2
-    vwire m2 $x $y $line_y($net)
-    via $x $line_y($net) 2 3
-    on_line $net $line_y($net) $x
-}
+set cm_y [expr {$sink_y(outp) + 1.0}]
+vwire m2 $cm_x [expr {($ey1 + $ey2) / 2.0}] $cm_y 0.6
+via $cm_x $cm_y 2 3 0.6
+set x [lindex [stripe M8 1] 0]
+hwire m3 $cm_y $cm_x $x 0.6
+via $x $cm_y 2 3 0.6
+vwire m2 $x $cm_y $drain_y(M8) 0.6
+set cm_drain_x $x
 lassign [shape Q5 m1 -1] cx1 cy1 cx2 cy2
 place R8 kakora_tia_rcollector [expr {$cx1 + 0.2}] [expr {$cy2 + 1.2}]
 lassign [shape R8 m1 0] x1 y1 x2 y2
@@ -274,7 +312,7 @@ set bypass_y [expr {$vccf_y - 1.2 - $bypass_l}]
 place C3 kakora_tia_cbypass $bypass_x $bypass_y
 rect m5 [expr {$bypass_x - 0.6}] [expr {$bypass_y + $bypass_l}] [expr {$bypass_x + $bypass_w + 0.6}] [expr {$vccf_y + 0.5}]
 for {set x [expr {$bypass_x + 0.5}]} {$x < $bypass_x + $bypass_w} {set x [expr {$x + 1.5}]} {
-    if {$x < $vccf_right - 0.5} {via $x $vccf_y 4 5 0.6}
+    via $x $vccf_y 4 5 0.6
 }
 # q5c: C3's top plate down to a stack right of Q5's collector
 set q5c_x [expr {$bypass_x + $bypass_w - 1.6}]
@@ -312,8 +350,8 @@ set stack_x [expr {$cb_x - 4.0}]
 rect m6 [expr {$stack_x - 1.5}] [expr {min($rf_y(inn), $y) - 1.5}] [expr {$stack_x + 1.5}] [expr {max($rf_y(inn), $y) + 1.5}]
 via $stack_x $rf_y(inn) 3 6 2.0
 on_line rf_inn $rf_y(inn) $stack_x
-via $cm_x $drain_y(M8) 2 5 0.6
-hwire m5 $drain_y(M8) $cm_x $cb_x 1.0
+via $cm_drain_x $drain_y(M8) 2 5 0.6
+hwire m5 $drain_y(M8) $cm_drain_x $cb_x 1.0
 
 set cf_y [expr {$cb_top + 1.66 + 1.2}]
 for {set n 0} {$n < $filter_cap} {incr n} {
@@ -333,29 +371,18 @@ rect m5 [expr {$edge - 1.0}] [expr {$ground_y - 1.0}] [expr {$edge + 1.0}] [expr
 via $edge $ground_y 2 5 1.0
 
 # INPUT CLAMP
-# Its n-channel devices stand in the sink row left of M1, M13's drains on the outn stub over the
-# tail, and the p-channel devices share one well over them, M11's sources on the outn line. M10 and
-# M12, long and narrow, lie under the ground strap. r, d and dq run between them on metal2 down the
-# left edge, cross over on metal3, and pass the strap on metal3.
-lassign $extent(kakora_tia_mclampsink) - - sink_right
-set clamp_right [expr {[lindex [shape M1 poly 0] 0] - 2.6}]
-place M13 kakora_tia_mclampsink [expr {$clamp_right - $sink_right}] $sinks_y
-set drain_y(M13) [sink M13 $ground_top]
-set x [lindex [stripe M13 1] 0]
-vwire m2 $x $drain_y(M13) $sink_y(outn)
-via $x $sink_y(outn) 2 3
-on_line sink_outn $sink_y(outn) $x
-set sink_gate [shape M13 poly 0]
-set d_x [expr {[lindex $sink_gate 0] - 1.2}]
-hwire m1 $gate_y $d_x [lindex $sink_gate 0] 0.36
-via $d_x $gate_y 1 2
+# M13 stands in the sink row between M1 and M3, its drains on the outn stub over the tail and its
+# gate contacted over it. M14, M16 and M17 stand left of M1. The p-channel devices share one well
+# left of Q3, where M11's sources meet the outn line. M10 and M12, long and narrow, lie under the
+# ground strap. r, d and dq run between them on metal2 down the left edge, across on metal3, and
+# over the strap on metal3.
 
 # hold: M14 (d to dq) and M16 (dq to dqm) under pdb, M17 the dqm diode
 lassign $extent(kakora_tia_mhold) - - hold_right
-place M14 kakora_tia_mhold [expr {$d_x - 1.2 - $hold_right}] $sinks_y
+place M14 kakora_tia_mhold [expr {[lindex [shapes_of M1 m1] 0 0] - 2.4 - $hold_right}] $sinks_y
 lassign $extent(kakora_tia_mholdswitch) - - switch_right
 place M16 kakora_tia_mholdswitch [expr {[lindex [shapes_of M14 m1] 0 0] - 1.6 - $switch_right}] $sinks_y
-lassign $extent(kakora_tia_mholddiode) diode_left - diode_right
+lassign $extent(kakora_tia_mholddiode) - - diode_right
 place M17 kakora_tia_mholddiode [expr {[lindex [shapes_of M16 m1] 0 0] - 1.6 - $diode_right}] $sinks_y
 foreach name {M14 M16 M17} {
     set gate_row($name) [gates $name]
@@ -363,11 +390,13 @@ foreach name {M14 M16 M17} {
 hwire m1 $gate_y [lindex [shape M16 poly 0] 0] [lindex [shape M14 poly 0] 2] 0.36
 set pdb_x [expr {([lindex [stripe M16 1] 0] + [lindex [stripe M14 0] 0]) / 2.0}]
 via $pdb_x $gate_y 1 3
+set d_x [expr {[lindex [stripe M14 1] 0] + 0.9}]
 set d_top [expr {$sinks_y + 1.3}]
 stripe_to M14 1 $d_top
 hwire m1 $d_top [lindex [stripe M14 1] 0] $d_x 0.3
 via $d_x $d_top 1 2
-vwire m2 $d_x $gate_y $d_top
+vwire m2 $d_x $d_top $sink_gate_y
+via $d_x $sink_gate_y 2 3
 set dq_y [expr {$sinks_y + 0.25}]
 rect m1 [lindex [shapes_of M16 m1] 1 0] [expr {$dq_y - 0.15}] [lindex [shapes_of M14 m1] 0 2] [expr {$dq_y + 0.15}]
 set dqm_y [expr {$sinks_y + 0.3}]
@@ -377,13 +406,18 @@ rect m1 [expr {[lindex [shape M17 poly 0] 2] - 0.3}] [expr {$gate_row(M17) - 0.1
 stripe_to M17 1 [expr {$gate_row(M17) - 0.18}]
 stripe_to M17 0 $ground_top
 
-# p-channel devices over them: M15 M9 M11 in one well, the tap over them
+# M13's gate, over it
+set x [expr {[lindex [shape M13 poly -1] 2] - 0.3}]
+via $x $sink_gate_y 1 3
+hwire m3 $sink_gate_y $d_x $x
+
+# p-channel devices left of Q3: M15 M9 M11 in one well, the tap over them
 lassign $extent(kakora_tia_msense) - - sense_right sense_top
-set pmos_y [expr {$pair_y - 3.0}]
-place M11 kakora_tia_msense [expr {$clamp_right - $sense_right}] $pmos_y
+set pmos_y [expr {$pair_y - 2.5}]
+place M11 kakora_tia_msense [expr {[lindex [shape Q3 m1 0] 0] - 4.5 - $sense_right}] $pmos_y
 lassign $extent(kakora_tia_mclampref) - - ref_right_p
 place M9 kakora_tia_mclampref [expr {[lindex [shapes_of M11 m1] 0 0] - 2.0 - $ref_right_p}] $pmos_y
-lassign $extent(kakora_tia_mholdsource) hold_left_p - hold_right_p
+lassign $extent(kakora_tia_mholdsource) - - hold_right_p
 place M15 kakora_tia_mholdsource [expr {[lindex [shapes_of M9 m1] 0 0] - 2.0 - $hold_right_p}] $pmos_y
 lassign [bars M11 0.25 0.75] sense_source_y sense_drain_y
 foreach name {M15 M9 M11} {
@@ -410,16 +444,19 @@ vwire m2 $x $sense_source_y $line_y(outn)
 via $x $line_y(outn) 2 3
 on_line outn $line_y(outn) $x
 
-# the left edge: r, d and dq
-set r_x [expr {min([lindex [shape M17 m1 0] 0], $well_left - 0.4) - 1.6}]
+# the left edge: r, d and dq on metal2
+set r_x [expr {[lindex [shape M17 m1 0] 0] - 1.6}]
 set dqv_x [expr {$r_x - 1.0}]
 set dv_x [expr {$r_x - 2.0}]
-set d_line [expr {$line_y(outp) + 1.0}]
+set d_line [expr {$tap_y + 3.0}]
 lassign [stripe M11 1] x -
 vwire m2 $x $sense_drain_y $d_line
 via $x $d_line 2 3
 hwire m3 $d_line $dv_x $x
 via $dv_x $d_line 2 3
+vwire m2 $dv_x $d_line $sink_gate_y
+via $dv_x $sink_gate_y 2 3
+hwire m3 $sink_gate_y $dv_x $d_x
 hwire m1 $gate_row(M15) $r_x [lindex [shape M15 poly 0] 0] 0.36
 via $r_x $gate_row(M15) 1 2
 lassign [stripe M15 1] x y
@@ -429,19 +466,13 @@ vwire m3 $x $y $dq_line
 hwire m3 $dq_line $dqv_x $x
 via $dqv_x $dq_line 2 3
 set dq_x [lindex [stripe M14 0] 0]
-set low_y [expr {$sinks_y + 6.0}]
-vwire m2 $dqv_x $dq_line $low_y
-via $dqv_x $low_y 2 3
-hwire m3 $low_y $dqv_x $dq_x
-via $dq_x $low_y 2 3
-vwire m2 $dq_x $low_y $dq_y
+set dq_h [expr {$sinks_y + 3.0}]
+vwire m2 $dqv_x $dq_line $dq_h
+via $dqv_x $dq_h 2 3
+hwire m3 $dq_h $dqv_x $dq_x
+via $dq_x $dq_h 2 3
+vwire m2 $dq_x $dq_h $dq_y
 via $dq_x $dq_y 1 2
-set mid_y [expr {$sinks_y + 7.0}]
-vwire m2 $dv_x $d_line $mid_y
-via $dv_x $mid_y 2 3
-hwire m3 $mid_y $dv_x $d_x
-via $d_x $mid_y 2 3
-vwire m2 $d_x $mid_y $d_top
 
 # M12 and M10 under the strap: d and r at their left ends, ground at their right ends
 lassign $extent(kakora_tia_msenseload) - - - load_top
@@ -470,7 +501,12 @@ rect m1 $x1 $y1 [expr {$dv_x + 0.2}] $y2
 via $dv_x $y 1 3
 vwire m3 $dv_x $y $over_strap
 via $dv_x $over_strap 2 3
-vwire m2 $dv_x $over_strap $mid_y
+vwire m2 $dv_x $over_strap $sink_gate_y
+
+# The output lines reach out to their ports
+foreach net {outn outp} {
+    on_line $net $line_y($net) [expr {$column($net) * 2.0}]
+}
 
 # vcc track of the followers' collectors
 via $column(vcc) [expr {$vcc_y + 0.5}] 1 2

@@ -176,9 +176,9 @@ T {530 ohm: Q5 keeps
 T {C3 150 fF holds Q5's
 collector to vccf at
 high frequency} 880 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -720 560 0 0 {name=M1 l=2u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -720 560 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 560 0 0 {name=M3 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 560 0 0 {name=M2 l=2u w=300u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 560 0 0 {name=M2 l=1u w=150u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 560 0 0 {name=M4 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -700 530 -700 500 {}
 N -700 500 -760 500 {}
@@ -199,10 +199,11 @@ N -40 560 -40 650 {}
 N 540 560 540 650 {}
 N 860 560 860 650 {}
 N -1520 650 860 650 {}
-T {diode, 200 uA from the bias; l = 2 um
-like the tail} -800 730 0 0 0.2 0.2 {}
-T {tail 1.5 mA; l = 2 um, so that it carries 5% less
-than its share at the 0.32 V it keeps at ss_cold} 20 680 0 0 0.2 0.2 {}
+T {diode, 200 uA from the bias;
+l = 1 um like the tail} -800 730 0 0 0.2 0.2 {}
+T {tail 1.5 mA; l = 1 um, so that it carries 9% less than
+its share at the 0.33 V it keeps at ss_cold, not 13%;
+longer, its drain capacitance peaks the TIA} 20 680 0 0 0.2 0.2 {}
 T {follower 1 mA; short,
 its current sets no gain} -540 680 0 0 0.2 0.2 {}
 T {follower 1 mA} 600 680 0 0 0.2 0.2 {}
