@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working from the
 specification and the plan alone, by hand calculation. A second reading of the plan added three
-cases (9 to 11). Each finding below was fixed in the plan and is carried by the design. The last
-column names what covers it in this project.
+cases (9 to 11). Each finding below was fixed in the plan and is carried by the design. A review
+of the signed-off lane, run under conditions that no row judged, added cases from 23 on; those are
+listed as they are mended. The last column names what covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +199,25 @@ covered by a bench or row.
      - The model-moving fault sits in the offset loop, which stays schematic: the integrating
        capacitor entered ten times too large.
      - rows loop_fc_fast and model_fc_fast, faults integrator_cap_10x and integrator_cap_10x_model
+   * - 25
+     - 10 mV on vcc gave 7 to 9 uA input-referred: CB held the dummy input still while RF carried
+       the outputs' ripple to the signal input.
+     - a few mV of ripple exceed the noise
+     - CB returns to a follower of the outputs' common mode, Q5, and the loads and Q5 run from a
+       30 ohm, 3 pF local supply. 0.72 to 1.35 uA over the corners.
+     - row psrr (psrr bench)
+   * - 26
+     - In power-down the photocurrent returned through RF to an output held at vcc, and at
+       wake-up it lifted ``in`` up to 0.87 V over vcc, forward biasing the signal path.
+     - forward biases the photodiode on every burst
+     - A clamp senses ``outn`` and sinks the photocurrent in power-down and while the bias
+       starts, its sink held near threshold so that it catches power-down entry. The boosts of
+       the post-amplifier and buffer are gone, and both wait for the Cherry-Hooper bias.
+     - rows in_over_vcc_pd, in_over_vcc_wake, in_over_vcc_eye and vbc_wake
+   * - 27
+     - The input pair runs at VCE 1.56 to 1.74 V, over the 1.6 V open-base rating, and the tail
+       carried 13% less than its share of the mirror at ss_cold.
+     - an undocumented rating case
+     - The BVCER case is written down with the base current at every corner. The tail and its
+       reference are l = 1 um, 9% short at ss_cold; longer peaks the TIA.
+     - the op bench's vce_max_v; the design failures

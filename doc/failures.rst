@@ -33,47 +33,46 @@ Vcb of the Cherry-Hooper input at hot corners
    rsil and a 210 ohm feedback resistor every signal-path HBT keeps at least 0.066 V reverse at
    DC (row vcb_dc).
 
-The input overshoots vcc at wake-up (open)
-   The photocurrent returns through RF to the follower output ``outn``, which M5 holds at vcc in
-   power-down, so ``in`` sits I x RF above vcc there. Between ``pdb`` rising and the follower sinks
-   conducting, nothing takes the photocurrent, so it lifts ``in`` until Q1's collector-base
-   junction clamps it. The wake bench at tt (extracted TIA, rows ``in_over_vcc_wake`` and
-   ``vbc_wake``) gives:
+The input overshot vcc in power-down and at wake-up
+   The photocurrent returned through RF to the follower output ``outn``, which M5 held at vcc in
+   power-down, so ``in`` sat I x RF above vcc there (0.033 V at 20 uA and 0.162 V at 100 uA, pd
+   bench at tt). Between ``pdb`` rising and the follower sinks conducting nothing took the
+   photocurrent, and it lifted ``in`` until Q1's collector-base junction clamped it: 0.137, 0.567
+   and 0.675 V over vcc at 0, 20 and 50 uA, wake bench at tt.
 
-   ==========  ==================  =================================
-   Input DC    V(in) - V(vcc)      forward base-collector, wake-up
-   ==========  ==================  =================================
-   0 uA        0.137 V             0.567 V
-   20 uA       0.567 V             0.568 V
-   50 uA       0.675 V             0.674 V
-   ==========  ==================  =================================
+   M5 and M6 are gone. A clamp on ``outn`` now takes the photocurrent to ground whenever the
+   followers don't: M11 senses ``outn`` against a reference line that M9 and M10 hold about 1 V
+   under vcc, M12 loads it, and M13 sinks from ``outn``. M11 is 80 times wider and a quarter as
+   long as M9, so ``outn`` settles 0.20 to 0.35 V under vcc over the corners and ``in`` sits
+   I x RF higher. The window is narrow: ``outn`` must stay high enough that Q3, whose base is at
+   vcc in power-down, stays off, and low enough that ``in`` stays under vcc at 100 uA. M11's bulk
+   is on vcc like M9's, so the body effect cancels. Sensing ``outn`` rather than ``in`` adds
+   nothing at the input; the clamp on ``in`` of the first scratch runs cost 0.86 GHz at ss_hot.
 
-   The pd bench at tt gives 0.033 V at 20 uA and 0.162 V at 100 uA (row ``in_over_vcc_pd``), and
-   its supply current goes negative by the photocurrent (``lit_ua`` -100 uA at 100 uA), because
-   the photocurrent flows back into vcc.
+   A clamp whose sink starts from a grounded gate engaged 5 ns too late at power-down entry:
+   the replica follower Q5 drags CB and the inputs up with the outputs as the sinks stop, and
+   ``in`` reached 0.26 V over vcc at tt and 50 uA in scratch runs. While ``pdb`` is high M14
+   therefore holds M13's gate at a level near its threshold, set by M15 and M17 at ten times the
+   reference current, so M13 already sinks the photocurrent when the followers stop. That costs
+   65 uA (ss_cold) to 0.36 mA (ff_hot) of follower current on ``outn`` in normal operation, which
+   no input sees. M16 turns the hold leg off in power-down, so the clamp's only standing current
+   is M9 and M10's.
 
-   The photocurrent must reach ground with ``in`` inside [vcc - 0.45 V, vcc]: higher forward
-   biases the photodiode, lower lets Q3 (base at c1, at vcc) conduct from vcc. A passive PMOS
-   clamp from ``in`` to ground with its gate on a vcc-referenced diode can't span 0 to 100 uA
-   within that window without 20 um or more of PMOS on ``in``, and in the dark it let Q3 feed
-   5.5 uA through it at ff_hot. We therefore drew up an active clamp in scratch decks (schematic
-   TIA in the lane, not yet in the cell): a PMOS diode and a long NMOS diode in series across the
-   local supply set a gate line 1 V below it for about 0.2 to 0.55 uA; a 4.8 um sense PMOS from
-   ``in`` on that line drives a 2 um NMOS sink from ``in`` to ground, with 100 kohm and 25 fF
-   from its gate for stability; its gate is held low once ``pre`` has fallen, so the clamp can
-   never pull on ``in`` in normal operation. M5 goes. Its figures from those scratch runs:
+   From the pd and wake benches (extracted TIA):
 
-   - pd bench: ``in`` 0.107 to 0.159 V below vcc at 20 and 100 uA over the five corners, supply
-     current 0.22 to 0.85 uA (0.85 uA at ff_hot and 100 uA), none of the photocurrent returned;
-   - wake bench at tt and 20 uA: ``in`` stays 0.095 V below vcc from the wake request on, the
-     offset at ready is 0.78 mV and wake-up takes 280.15 ns;
-   - at power-down entry the sinks stop before the clamp engages, and ``in`` still peaks 0.16 V
-     above vcc for a few nanoseconds;
-   - the forward bias during wake-up is then the post-amplifier's input pair, 0.56 V from 251 to
-     257 ns at tt and 20 uA, which the TIA's input does not cause.
+   ========  ===========================  ================================  ===============
+   Corner    V(in) - V(vcc), pd bench,    V(in) - V(vcc), wake bench,       pd bench supply
+             20 / 100 uA                  0 / 20 / 50 uA                    current
+   ========  ===========================  ================================  ===============
+   tt        -0.245 / -0.159 V            -0.216 / -0.188 / -0.161 V        0.222 uA
+   ss_hot    -0.243 / -0.148 V            -0.210 / -0.186 / -0.157 V        0.156 uA
+   ss_cold   -0.178 / -0.085 V            -0.144 / -0.125 / -0.096 V        0.134 uA
+   ff_hot    -0.329 / -0.247 V            -0.302 / -0.282 / -0.251 V        0.379 uA
+   ff_cold   -0.260 / -0.182 V            -0.229 / -0.202 / -0.178 V        0.340 uA
+   ========  ===========================  ================================  ===============
 
-   The clamp costs 0.86 GHz of bandwidth at ss_hot on the schematic TIA (14.70 to 13.84 GHz,
-   code 4). It is not in the cell or its layout yet, so the rows stay open.
+   The wake bench enters power-down after its reset, so its figure covers the entry as well as
+   the wake-up. At ss_cold and 100 uA ``in`` keeps 85 mV of margin, the least over the corners.
 
 The CB step distorts a step response
    The high-pass step of CB near 20 to 30 MHz made the settled level of a step response drift, so
@@ -97,6 +96,32 @@ The boost stressed the Cherry-Hooper stage
    A boost of 2.9 times while ``pre`` is high tripled every tail current, and the Cherry-Hooper
    output transistor reached 1.21 V collector-base during wake-up (1.197 V in the lane at tt). The
    boost legs are now 1:1, so the outputs double.
+
+The post-amplifier and buffer switched ahead of their drivers at wake-up
+   While ``pre`` is high the boost legs doubled the post-amplifier's and the buffer's tails, and
+   each switched before the stage feeding it had come down from vcc: with the TIA's clamp in
+   place, the post-amplifier's input pair was forward biased by 0.56 V from 251 to 257 ns (wake
+   bench, tt, 20 uA). Without the boosts the buffer still switched first (0.34 V at tt and 50 uA,
+   scratch run). Both boost legs are gone, and MNO3B and MNO4B hold the post-amplifier's and the
+   buffer's bias lines down until MSP sees the Cherry-Hooper stage's line up. The TIA's line now
+   gets 200 uA (MO1 2:1, M1 twice as wide), so its longer sinks come up in step with the
+   Cherry-Hooper stage's: with 100 uA the Cherry-Hooper input pair was 0.31 to 0.33 V forward at
+   ff_hot, and held back until the TIA's line was up it reached 1.26 V collector-base (scratch
+   runs). From the wake bench (row ``vbc_wake``, extracted TIA):
+
+   =========  ===========================
+   Corner     0 / 20 / 50 uA
+   =========  ===========================
+   tt         0.086 / 0.057 / 0.185 V
+   ss_hot     0.074 / 0.038 / 0.165 V
+   ss_cold    0.070 / 0.044 / 0.154 V
+   ff_hot     0.096 / 0.071 / 0.205 V
+   ff_cold    0.089 / 0.063 / 0.205 V
+   =========  ===========================
+
+   The largest, at 50 uA, is the buffer's input pair while the offset loop is still pulling the
+   chain into balance. The bias wakes in 19 to 28 ns from a pd release (row ``bias_wake``, start
+   bench), and the wake-up still takes 280.1 to 280.2 ns.
 
 A shunt that made the start-up necessary
    The core started from leakage at four corners without its start-up device, so an 80 kohm
@@ -165,9 +190,11 @@ The boosted Cherry-Hooper stage stressed the PA
 
 Power-down entry lifts c2 before CB
    At power-down entry the tail stops within 0.5 ns and c2 rises to vcc while CB holds inn at
-   its active level, so Q2 saw vcc - inn, about 1.25 V at ff_cold. The pull-up M6 now holds inn
-   itself rather than outp, at twice M5's width, so CB rises with c2 and the peak is 1.15 V. Until R4
-   catches up, Q4's emitter sits up to 0.8 V above its base for about 2 ns, which no row judges.
+   its active level, so Q2 saw vcc - inn, about 1.25 V at ff_cold. A pull-up M6 on inn then let
+   CB rise with c2 (1.15 V). M6 went with the input clamp, because with R6 and R7 between the
+   outputs it fed the clamp from vcc through RF; CB's lower plate now follows the outputs through
+   Q5, so inn rises with them, and the largest collector-base voltage over the wake bench is the
+   bias core's Q2, 1.04 to 1.14 V over the corners.
 
 The loop sweep read exactly zero current
    Above about 200 MHz the stab bench's return current through the 1 F capacitor rounds to zero
@@ -250,74 +277,117 @@ Self-heating acts differently in .ac and in a transient (open)
 Supply and device ratings
 -------------------------
 
-Supply ripple became a differential input (open)
-   Ripple on vcc moves both TIA loads, so both follower outputs carry it, and RF brings it to
+Supply ripple became a differential input
+   Ripple on vcc moved both TIA loads, so both follower outputs carried it, and RF brought it to
    both inputs. CB held the dummy input at ground while the signal input followed ``outn``, so
-   the TIA amplified the difference. The psrr bench (10 mV on vcc, output over the 500 MHz
-   transimpedance, selected code 4, extracted TIA) gives:
+   the TIA amplified the difference: 7.44 to 9.20 uA input-referred over the corners (8.18 uA at
+   tt, psrr bench, extracted TIA, code 4).
 
-   =========  ===================  ===========
-   Corner     Input-referred       at
-   =========  ===================  ===========
-   tt         8.18 uA              3.47 GHz
-   ss_hot     7.44 uA              6.31 GHz
-   ss_cold    7.51 uA              2.63 GHz
-   ff_hot     8.99 uA              4.37 GHz
-   ff_cold    9.20 uA              2.51 GHz
-   =========  ===================  ===========
+   The two inputs now answer the supply alike. CB returns to ``cm``, the emitter of a third
+   follower Q5 whose base ``m`` sits between R6 and R7 (530 ohm each) from ``outn`` and
+   ``outp``, so the dummy input carries the outputs' common mode as the signal input does. The
+   loads, Q5 and its collector resistor R8 run from ``vccf``, 30 ohm and 3 pF under vcc, which
+   takes the ripple off the collectors above about 2 GHz, where the signal input no longer
+   follows ``outn`` through RF. The psrr bench (extracted TIA, code chosen by the trim search)
+   gives:
 
-   At tt the differential output is 12.8 mV at 10 MHz, 56.9 mV at 100 MHz, 64.9 mV at 1 GHz and
-   65.3 mV at 5 GHz. In scratch decks at tt (schematic TIA, code 4) we found:
+   =========  ==============  =========  =====
+   Corner     Input-referred  at         Code
+   =========  ==============  =========  =====
+   tt         0.81 uA         2.40 GHz   3
+   ss_hot     0.74 uA         9.55 GHz   3
+   ss_cold    0.72 uA         2.29 GHz   3
+   ff_hot     0.89 uA         2.63 GHz   3
+   ff_cold    1.35 uA         3.63 GHz   3
+   =========  ==============  =========  =====
 
-   - A 30 ohm, 20 pF filter on the loads alone leaves 48.4 mV at 100 MHz.
-   - CB returned to that filtered supply cuts 10 MHz to 1.2 mV, but the inputs still differ from
-     30 to 300 MHz (13 mV at 100 MHz, 1.85 uA at 166 MHz with 20 pF).
-   - The rest comes from the tail sink. At 0.35 to 0.5 V its output conductance is about 0.4 mS
-     (l = 0.5 um), so the pair's common-mode current follows the ripple on the inputs, and the
-     follower outputs carry about 0.9 of the local supply's ripple. With an ideal tail the
-     same circuit gives 1.7 mV at 100 MHz. Lengthening the sinks to l = 1 um halves the conductance
-     and gives 1.34 uA at tt and 1.71 uA at ss_hot, with 30 ohm and 40 pF.
-   - A replica of the output common mode takes that error out: 10 kohm from each collector to a
-     node that drives a third follower (Nx = 2, about 0.9 mA, collector on the filtered supply),
-     and CB returned to its emitter. With 30 ohm and 3 pF the scratch runs give 1.08 uA at tt,
-     1.24 uA at ss_hot, 1.04 uA at ss_cold, 1.12 uA at ff_hot and 1.04 uA at ff_cold, each at
-     9.55 GHz, with at most 0.9 mV of output below 1 GHz. The follower's collector must be on the
-     filtered supply: on vcc it gives 29 mV at 5 GHz.
+   Three things were tried on the way:
 
-   The replica costs noise and bandwidth: at ss_hot, code 4, the schematic lane goes from
-   0.93 to 1.16 uA rms and from 17.1 to 15.4 GHz. Most of the noise is the 5 kohm at the replica's
-   base; 100 fF from that node to the filtered supply restores 0.95 uA and 16.0 GHz but lets
-   1.9 uA of ripple through near 1 GHz. The offset loop also injects 0.26 uA of ripple at 100 MHz and
-   2.8 uA at 5 GHz into ``inj`` (tt, 10 mV on vcc). None of this is in the cell yet.
+   - The replica's base fed by 10 kohm from each collector gave 1.05 uA at ss_hot, but the
+     follower's emitter looked inductive through 5 kohm (about 8 nH against CB) and the lane lost
+     1.5 GHz at ss_hot. R6 and R7 from the outputs give it a 265 ohm source: the schematic lane's
+     noise at ss_hot and code 4 went from 0.93 to 1.01 uA rms with them, against 1.16 uA with
+     10 kohm from the collectors.
+   - Q5's collector straight on ``vccf`` put 1.17 V across its collector-base junction and 2.0 V
+     from collector to emitter at DC, because its base sits a VBE under the followers' bases.
+     R8 takes 0.5 V off both (VCE 1.39 to 1.56 V, op bench corners, operating point of the
+     extracted TIA), and C3 (150 fF to ``vccf``) holds the collector still above a few GHz:
+     without it the schematic lane lost 1.4 GHz at ss_hot.
+   - Lengthening every sink to l = 1 um was not needed once the inputs answer alike; the tail's
+     output conductance moves only the common mode then.
+
+   The replica costs transimpedance and some peaking: the lane's midband at ss_hot and code 4
+   falls from 77.77 to 77.19 dB, and the trim search picks code 3 rather than 4 at every corner
+   (see "The replica peaks the TIA with its outputs' wiring").
 
    The .ac of this bench is wrong below npn13G2's thermal pole near 30 MHz. A transient of the
-   same deck at tt and code 4 (extracted TIA, 10 mV at 10 MHz on vcc, amplitude fitted over 300
-   to 400 ns) gives 18.75 mV of differential output, against 12.77 mV from the .ac: 2.34 against
-   1.60 uA input-referred. The .ac reads low there by a factor of 1.47, as it does for the loop
-   gain, so a psrr figure taken below about 30 MHz needs that margin. The largest amplitudes,
-   before and after, lie above 1 GHz, where a transient agrees with the .ac (64.6 against
-   64.8 mV at 1 GHz, Design review, finding 25).
+   same deck at tt and code 4 (extracted first-cut TIA, 10 mV at 10 MHz on vcc, amplitude fitted
+   over 300 to 400 ns) gave 18.75 mV of differential output, against 12.77 mV from the .ac: 2.34
+   against 1.60 uA input-referred. The .ac reads low there by a factor of 1.47, as it does for
+   the loop gain, so a psrr figure taken below about 30 MHz needs that margin. The largest
+   amplitudes, before and after the change, lie above 1 GHz, where a transient agrees with the
+   .ac (64.6 against 64.8 mV at 1 GHz, Design review, finding 25).
 
-The input pair runs above its open-base rating (open)
+The input pair runs above its open-base rating
    The input pair's VCE is VBE1 + VBE3 - I x RF whatever the supply, above npn13G2's 1.6 V
-   open-base rating at the cold corners. The base is driven from RF and the follower, a low
-   impedance, so this is the BVCER case. From the op bench (vce_max_v, extracted TIA) and an
-   operating point of the schematic lane at 20 uA (both halves of Q1 together):
+   open-base rating at the cold corners and at tt. The base is driven from RF and the follower,
+   a low impedance, so this is the BVCER case, and we keep it as such. From the op bench
+   (vce_max_v) and an operating point of the lane at 20 uA with the extracted TIA (both halves
+   of Q1 together):
 
    =========  =========  ============  ============  ===============
    Corner     VCE        Collector     Base          Q1 over Q3 beta
    =========  =========  ============  ============  ===============
-   tt         1.658 V    0.772 mA      0.428 uA      1802 / 704
-   ss_hot     1.570 V    0.662 mA      1.771 uA      374 / 284
-   ss_cold    1.743 V    0.643 mA      0.410 uA      1568 / 615
-   ff_hot     1.553 V    0.936 mA      0.412 uA      2274 / 892
-   ff_cold    1.728 V    0.905 mA      -0.344 uA     reversed / 1915
+   tt         1.662 V    0.775 mA      0.418 uA      1852 / 690
+   ss_hot     1.567 V    0.661 mA      1.783 uA      371 / 287
+   ss_cold    1.743 V    0.653 mA      0.422 uA      1546 / 613
+   ff_hot     1.559 V    0.925 mA      0.373 uA      2476 / 859
+   ff_cold    1.737 V    0.901 mA      -0.387 uA     reversed / 1778
    =========  =========  ============  ============  ===============
 
    At ff_cold the avalanche current out of the base exceeds the forward base current. The
    follower and RF sink it, and the pair still works, but the gain and the offset move with it.
-   A drop in the local supply does not lower VCE. It moves c1, the inputs and the tail together,
-   and comes out of the tail's headroom (0.36 V at ss_cold with a 37 mV filter drop). A resistor
-   between Q1's collector and the follower's base would take I x R off VCE without touching the
-   tail. It was run only on the psrr bench (250 ohm, no change), not for VCE or bandwidth.
+   The local supply does not lower VCE: it moves c1, the inputs and the tail together, and comes
+   out of the tail's headroom (0.33 V at ss_cold with a 60 mV filter drop). Q5, whose base is
+   the 265 ohm node ``m``, runs at 1.39 to 1.56 V (the same operating points), under the rating.
+
+   The tail's own current moved with its headroom too: at l = 0.5 um the tail carried 13.4% less
+   than its share of the mirror at ss_cold (0.34 V across it), because sg13_hv_nmos has a soft
+   saturation there. The tail and its reference are now l = 1 um at the same W/L, and the tail
+   carries 9.1% less at ss_cold (0.33 V), 9.0% at ss_hot, 5.5% at tt and 3.5% at ff_cold
+   (operating points of the lane with the TIA's schematic). At l = 2 um it was 5.5% at ss_cold,
+   but see "A long tail sink peaks the TIA".
+
+A long tail sink peaks the TIA
+   The tail's drain capacitance lifts the TIA's response near 15 GHz, because the TIA is driven
+   from one input and its tail is not a virtual ground there. At l = 2 um (300 um wide) the stab
+   bench gave tia_peak 1.83 dB at ss_hot with the drawn TIA, against 2 dB allowed; the TIA alone
+   (tia bench, schematic, ss_hot) peaked 0.64 dB, against 0.31 dB at l = 1 um and 0.06 dB at
+   l = 0.5 um. The tail is drawn at l = 1 um.
+
+The replica peaks the TIA with its outputs' wiring
+   The outputs carry some common mode at high frequency, and the replica brings it to the dummy
+   input as well. With 16 fF on each output the TIA alone (tia bench, schematic, ss_hot) peaks
+   0.79 dB with the replica and 0.22 dB without. The drawn TIA has 22 fF of wiring on ``outn``
+   and 16 fF on ``outp``, so R6 and R7 stand over the lines in the channel and Q5 beside Q4,
+   which keeps the lines short; R6 and R7 at Q5, 25 um out, gave 2.2 dB. The stab bench now
+   gives:
+
+   =========  =========
+   Corner     tia_peak
+   =========  =========
+   tt         0.46 dB
+   ss_hot     1.06 dB
+   ss_cold    0.04 dB
+   ff_hot     1.10 dB
+   ff_cold    0.01 dB
+   =========  =========
+
+   The trim search sees the overshoot and picks code 3 rather than 4 at every corner. The lane's
+   bandwidth at ss_hot is 15.75 GHz at code 3 (ac bench), against 15.98 GHz at code 4 before the
+   change; at a fixed code 4 it is 16.29 against 15.98 GHz, and 17.49 against 15.93 GHz at
+   ss_cold (extracted TIA and Cherry-Hooper stage, the other cells' schematics). The noise at
+   ss_hot is 0.98 uA rms at code 3 (noise bench), and 1.04 against 0.98 uA at a fixed code 4.
+   A capacitor from ``m`` to ground takes the peaking out and halves the ripple at ff_cold, but
+   20 fF cost the schematic lane 1.3 GHz at ss_hot, so it was left out.
 
