@@ -9,7 +9,7 @@ T {INPUT CLAMP, ACTIVE IN POWER-DOWN} -1480 420 0 0 0.35 0.35 {}
 T {LOCAL SUPPLY} -300 -700 0 0 0.35 0.35 {}
 T {REPLICA OF THE OUTPUT
 COMMON MODE} 620 300 0 0 0.35 0.35 {}
-T {BIAS} -760 700 0 0 0.35 0.35 {}
+T {BIAS} -1080 680 0 0 0.35 0.35 {}
 T {PRECHARGE} 300 -10 0 0 0.35 0.35 {}
 C {devices/ipin.sym} -1520 250 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 1500 250 0 1 {name=p2 lab=inn}
@@ -199,8 +199,8 @@ N -40 560 -40 650 {}
 N 540 560 540 650 {}
 N 860 560 860 650 {}
 N -1520 650 860 650 {}
-T {diode, 200 uA from the bias;
-l = 1 um like the tail} -800 730 0 0 0.2 0.2 {}
+T {M1 diode, 200 uA from the bias;
+l = 1 um like the tail} -1080 730 0 0 0.2 0.2 {}
 T {tail 1.5 mA; l = 1 um, so that it carries 9% less than
 its share at the 0.33 V it keeps at ss_cold, not 13%;
 longer, its drain capacitance peaks the TIA} 20 680 0 0 0.2 0.2 {}
