@@ -33,15 +33,46 @@ Vcb of the Cherry-Hooper input at hot corners
    rsil and a 210 ohm feedback resistor every signal-path HBT keeps at least 0.066 V reverse at
    DC (row vcb_dc).
 
-The input overshoots vcc at wake-up (open)
-   Between ``pdb`` rising and the follower sinks conducting, the photocurrent lifts ``in`` above
-   vcc and forward biases the collector-base junctions down the chain. In the wake bench at
-   ss_cold and 50 uA, ``in`` reaches vcc + 0.75 V 37 ns after the wake request, and the forward bias
-   peaks at 0.74 V on the TIA's Q1, 0.69 V on the Cherry-Hooper input and 0.50 V on the PA,
-   above 0.3 V for about 7 ns (12 ns on the PA). At the other corners and currents the largest
-   forward bias in the wake bench is 0.51 to 0.74 V. ``in`` stays below the 3.3 V rating of
-   sg13_hv and no row judges forward bias during wake-up; releasing the pull-ups only after the
-   bias is up would mend it.
+The input overshot vcc in power-down and at wake-up
+   The photocurrent returned through RF to the follower output ``outn``, which M5 held at vcc in
+   power-down, so ``in`` sat I x RF above vcc there (0.033 V at 20 uA and 0.162 V at 100 uA, pd
+   bench at tt). Between ``pdb`` rising and the follower sinks conducting nothing took the
+   photocurrent, and it lifted ``in`` until Q1's collector-base junction clamped it: 0.137, 0.567
+   and 0.675 V over vcc at 0, 20 and 50 uA, wake bench at tt.
+
+   M5 and M6 are gone. A clamp on ``outn`` now takes the photocurrent to ground whenever the
+   followers don't: M11 senses ``outn`` against a reference line that M9 and M10 hold about 1 V
+   under vcc, M12 loads it, and M13 sinks from ``outn``. M11 is 80 times wider and a quarter as
+   long as M9, so ``outn`` settles 0.20 to 0.35 V under vcc over the corners and ``in`` sits
+   I x RF higher. The window is narrow: ``outn`` must stay high enough that Q3, whose base is at
+   vcc in power-down, stays off, and low enough that ``in`` stays under vcc at 100 uA. M11's bulk
+   is on vcc like M9's, so the body effect cancels. Sensing ``outn`` rather than ``in`` adds
+   nothing at the input; the clamp on ``in`` of the first scratch runs cost 0.86 GHz at ss_hot.
+
+   A clamp whose sink starts from a grounded gate engaged 5 ns too late at power-down entry:
+   the replica follower Q5 drags CB and the inputs up with the outputs as the sinks stop, and
+   ``in`` reached 0.26 V over vcc at tt and 50 uA in scratch runs. While ``pdb`` is high M14
+   therefore holds M13's gate at a level near its threshold, set by M15 and M17 at ten times the
+   reference current, so M13 already sinks the photocurrent when the followers stop. That costs
+   65 uA (ss_cold) to 0.36 mA (ff_hot) of follower current on ``outn`` in normal operation, which
+   no input sees. M16 turns the hold leg off in power-down, so the clamp's only standing current
+   is M9 and M10's.
+
+   From the pd and wake benches (extracted TIA):
+
+   ========  ===========================  ================================  ===============
+   Corner    V(in) - V(vcc), pd bench,    V(in) - V(vcc), wake bench,       pd bench supply
+             20 / 100 uA                  0 / 20 / 50 uA                    current
+   ========  ===========================  ================================  ===============
+   tt        -0.245 / -0.159 V            -0.216 / -0.188 / -0.161 V        0.222 uA
+   ss_hot    -0.243 / -0.148 V            -0.210 / -0.186 / -0.157 V        0.156 uA
+   ss_cold   -0.178 / -0.085 V            -0.144 / -0.125 / -0.096 V        0.134 uA
+   ff_hot    -0.329 / -0.247 V            -0.302 / -0.282 / -0.251 V        0.379 uA
+   ff_cold   -0.260 / -0.182 V            -0.229 / -0.202 / -0.178 V        0.340 uA
+   ========  ===========================  ================================  ===============
+
+   The wake bench enters power-down after its reset, so its figure covers the entry as well as
+   the wake-up. At ss_cold and 100 uA ``in`` keeps 85 mV of margin, the least over the corners.
 
 The CB step distorts a step response
    The high-pass step of CB near 20 to 30 MHz made the settled level of a step response drift, so
@@ -67,6 +98,32 @@ The boost stressed the Cherry-Hooper stage
    A boost of 2.9 times while ``pre`` is high tripled every tail current, and the Cherry-Hooper
    output transistor reached 1.21 V collector-base during wake-up (1.197 V in the lane at tt). The
    boost legs are now 1:1, so the outputs double.
+
+The post-amplifier and buffer switched ahead of their drivers at wake-up
+   While ``pre`` is high the boost legs doubled the post-amplifier's and the buffer's tails, and
+   each switched before the stage feeding it had come down from vcc: with the TIA's clamp in
+   place, the post-amplifier's input pair was forward biased by 0.56 V from 251 to 257 ns (wake
+   bench, tt, 20 uA). Without the boosts the buffer still switched first (0.34 V at tt and 50 uA,
+   scratch run). Both boost legs are gone, and MNO3B and MNO4B hold the post-amplifier's and the
+   buffer's bias lines down until MSP sees the Cherry-Hooper stage's line up. The TIA's line now
+   gets 200 uA (MO1 2:1, M1 twice as wide), so its longer sinks come up in step with the
+   Cherry-Hooper stage's: with 100 uA the Cherry-Hooper input pair was 0.31 to 0.33 V forward at
+   ff_hot, and held back until the TIA's line was up it reached 1.26 V collector-base (scratch
+   runs). From the wake bench (row ``vbc_wake``, extracted TIA):
+
+   =========  ===========================
+   Corner     0 / 20 / 50 uA
+   =========  ===========================
+   tt         0.086 / 0.057 / 0.185 V
+   ss_hot     0.074 / 0.038 / 0.165 V
+   ss_cold    0.070 / 0.044 / 0.154 V
+   ff_hot     0.096 / 0.071 / 0.205 V
+   ff_cold    0.089 / 0.063 / 0.205 V
+   =========  ===========================
+
+   The largest, at 50 uA, is the buffer's input pair while the offset loop is still pulling the
+   chain into balance. The bias wakes in 19 to 28 ns from a pd release (row ``bias_wake``, start
+   bench), and the wake-up still takes 280.1 to 280.2 ns.
 
 A shunt that made the start-up necessary
    The core started from leakage at four corners without its start-up device, so an 80 kohm
@@ -135,9 +192,11 @@ The boosted Cherry-Hooper stage stressed the PA
 
 Power-down entry lifts c2 before CB
    At power-down entry the tail stops within 0.5 ns and c2 rises to vcc while CB holds inn at
-   its active level, so Q2 saw vcc - inn, about 1.25 V at ff_cold. The pull-up M6 now holds inn
-   itself rather than outp, at twice M5's width, so CB rises with c2 and the peak is 1.15 V. Until R4
-   catches up, Q4's emitter sits up to 0.8 V above its base for about 2 ns, which no row judges.
+   its active level, so Q2 saw vcc - inn, about 1.25 V at ff_cold. A pull-up M6 on inn then let
+   CB rise with c2 (1.15 V). M6 went with the input clamp, because with R6 and R7 between the
+   outputs it fed the clamp from vcc through RF; CB's lower plate now follows the outputs through
+   Q5, so inn rises with them, and the largest collector-base voltage over the wake bench is the
+   bias core's Q2, 1.04 to 1.14 V over the corners.
 
 The loop sweep read exactly zero current
    Above about 200 MHz the stab bench's return current through the 1 F capacitor rounds to zero
@@ -336,49 +395,121 @@ The linear model missed the buffer's limiting
    fitted curve at unit small-signal gain and then through the buffer's linear response. The fit
    over -0.4 to 0.4 V (model bench at 6039298):
 
-   =======  ========  ======  ======  ===========  ===============
-   Corner   Vfs (mV)  a (mV)  d (mV)  Worst error  Gain, DC / .ac
-   =======  ========  ======  ======  ===========  ===============
-   tt       221.5     57.5    179.3   0.26 mV      +0.13%
-   ss_cold  188.7     48.9    161.9   0.40 mV      +0.19%
-   ff_hot   264.0     68.5    203.5   0.10 mV      +0.07%
-   =======  ========  ======  ======  ===========  ===============
+   =======  ========  ======  ======  ===========  ========
+Supply and device ratings
+-------------------------
 
-   At tt Vfs is 3% above 8.6 mA times 25 ohm, and d over 8.6 mA is 20.8 ohm, the 14 ohm resistor
-   and the devices' own emitter resistance. a is 1.07 to 1.08 times 2kT/q at the buffer devices'
-   heated temperature in the isothermal cells. The same runs give these PRBS-7 eyes in mV, before
-   (953dd5f) and after (6039298):
+Supply ripple became a differential input
+   Ripple on vcc moved both TIA loads, so both follower outputs carried it, and RF brought it to
+   both inputs. CB held the dummy input at ground while the signal input followed ``outn``, so
+   the TIA amplified the difference: 7.44 to 9.20 uA input-referred over the corners (8.18 uA at
+   tt, psrr bench, extracted TIA, code 4).
 
-   =======  ==========  ============  ===========  =================  ================
-   Corner   Transistor  Model before  Model after  Difference before  Difference after
-   =======  ==========  ============  ===========  =================  ================
-   tt       291.4       316.1         300.1        24.7               8.7
-   ss_cold  241.2       261.5         249.7        20.3               8.5
-   ff_hot   340.1       363.4         346.1        23.3               6.0
-   =======  ==========  ============  ===========  =================  ================
+   The two inputs now answer the supply alike. CB returns to ``cm``, the emitter of a third
+   follower Q5 whose base ``m`` sits between R6 and R7 (530 ohm each) from ``outn`` and
+   ``outp``, so the dummy input carries the outputs' common mode as the signal input does. The
+   loads, Q5 and its collector resistor R8 run from ``vccf``, 30 ohm and 3 pF under vcc, which
+   takes the ripple off the collectors above about 2 GHz, where the signal input no longer
+   follows ``outn`` through RF. The psrr bench (extracted TIA, code chosen by the trim search)
+   gives:
 
-   The PRBS-31 eye fell from 274.3 to 264.0 mV at tt, 232.8 to 224.6 mV at ss_cold and 305.5 to
-   295.3 mV at ff_hot, and its level drop from 0.70 to 0.62 dB, 0.49 to 0.44 dB and 0.93 to
-   0.84 dB. The droop bench's transient gives 0.56 dB at tt (code 2, at cfe8c84).
-   The sensitivity is a small-signal figure and keeps the linear eye, so it is unchanged at 15.5,
-   14.1 and 17.8 uA. At that OMA the limiting would close the PRBS-31 eye by 0.49%, 0.38% and
-   0.59%. The sweep and the limited eyes add about 10 to 16 s a corner, and the bench took 128 to
-   152 s a corner against 143 to 147 s before, under a varying load.
+   =========  ==============  =========  =====
+   Corner     Input-referred  at         Code
+   =========  ==============  =========  =====
+   tt         0.81 uA         2.40 GHz   3
+   ss_hot     0.74 uA         9.55 GHz   3
+   ss_cold    0.72 uA         2.29 GHz   3
+   ff_hot     0.89 uA         2.63 GHz   3
+   ff_cold    1.35 uA         3.63 GHz   3
+   =========  ==============  =========  =====
 
-   The rest of the difference is upstream. We reran the model bench's transistor eye deck by hand
-   at the three corners with the TIA, Cherry-Hooper and post-amplifier outputs saved, and passed
-   each of those waveforms through the model's later stages. Across each stage the eye's error
-   changes by (mV):
+   Three things were tried on the way:
 
-   =======  ===  =============  ===============  ======
-   Corner   TIA  Cherry-Hooper  Post-amplifier   Buffer
-   =======  ===  =============  ===============  ======
-   tt       2.4  6.7            0.4              -0.8
-   ss_cold  2.1  7.5            -0.1             -1.0
-   ff_hot   2.3  5.6            -0.9             -1.0
-   =======  ===  =============  ===============  ======
+   - The replica's base fed by 10 kohm from each collector gave 1.05 uA at ss_hot, but the
+     follower's emitter looked inductive through 5 kohm (about 8 nH against CB) and the lane lost
+     1.5 GHz at ss_hot. R6 and R7 from the outputs give it a 265 ohm source: the schematic lane's
+     noise at ss_hot and code 4 went from 0.93 to 1.01 uA rms with them, against 1.16 uA with
+     10 kohm from the collectors.
+   - Q5's collector straight on ``vccf`` put 1.17 V across its collector-base junction and 2.0 V
+     from collector to emitter at DC, because its base sits a VBE under the followers' bases.
+     R8 takes 0.5 V off both (VCE 1.39 to 1.56 V, op bench corners, operating point of the
+     extracted TIA), and C3 (150 fF to ``vccf``) holds the collector still above a few GHz:
+     without it the schematic lane lost 1.4 GHz at ss_hot.
+   - Lengthening every sink to l = 1 um was not needed once the inputs answer alike; the tail's
+     output conductance moves only the common mode then.
 
-   The buffer with its limiter is within 1 mV of the transistors. At tt the Cherry-Hooper stage
-   gives 2.7% less eye than its small-signal fit and 5.6% less peak-to-peak swing, so it compresses
-   its largest swings (its output pair runs at 2.1 mA since the power cut), and the model keeps it
-   linear. That part is left open.
+   The replica costs transimpedance and some peaking: the lane's midband at ss_hot and code 4
+   falls from 77.77 to 77.19 dB, and the trim search picks code 3 rather than 4 at every corner
+   (see "The replica peaks the TIA with its outputs' wiring").
+
+   The .ac of this bench is wrong below npn13G2's thermal pole near 30 MHz. A transient of the
+   same deck at tt and code 4 (extracted first-cut TIA, 10 mV at 10 MHz on vcc, amplitude fitted
+   over 300 to 400 ns) gave 18.75 mV of differential output, against 12.77 mV from the .ac: 2.34
+   against 1.60 uA input-referred. The .ac reads low there by a factor of 1.47, as it does for
+   the loop gain, so a psrr figure taken below about 30 MHz needs that margin. The largest
+   amplitudes, before and after the change, lie above 1 GHz, where a transient agrees with the
+   .ac (64.6 against 64.8 mV at 1 GHz, Design review, finding 25).
+
+The input pair runs above its open-base rating
+   The input pair's VCE is VBE1 + VBE3 - I x RF whatever the supply, above npn13G2's 1.6 V
+   open-base rating at the cold corners and at tt. The base is driven from RF and the follower,
+   a low impedance, so this is the BVCER case, and we keep it as such. From the op bench
+   (vce_max_v) and an operating point of the lane at 20 uA with the extracted TIA (both halves
+   of Q1 together):
+
+   =========  =========  ============  ============  ===============
+   Corner     VCE        Collector     Base          Q1 over Q3 beta
+   =========  =========  ============  ============  ===============
+   tt         1.662 V    0.775 mA      0.418 uA      1852 / 690
+   ss_hot     1.567 V    0.661 mA      1.783 uA      371 / 287
+   ss_cold    1.743 V    0.653 mA      0.422 uA      1546 / 613
+   ff_hot     1.559 V    0.925 mA      0.373 uA      2476 / 859
+   ff_cold    1.737 V    0.901 mA      -0.387 uA     reversed / 1778
+   =========  =========  ============  ============  ===============
+
+   At ff_cold the avalanche current out of the base exceeds the forward base current. The
+   follower and RF sink it, and the pair still works, but the gain and the offset move with it.
+   The local supply does not lower VCE: it moves c1, the inputs and the tail together, and comes
+   out of the tail's headroom (0.33 V at ss_cold with a 60 mV filter drop). Q5, whose base is
+   the 265 ohm node ``m``, runs at 1.39 to 1.56 V (the same operating points), under the rating.
+
+   The tail's own current moved with its headroom too: at l = 0.5 um the tail carried 13.4% less
+   than its share of the mirror at ss_cold (0.34 V across it), because sg13_hv_nmos has a soft
+   saturation there. The tail and its reference are now l = 1 um at the same W/L, and the tail
+   carries 9.1% less at ss_cold (0.33 V), 9.0% at ss_hot, 5.5% at tt and 3.5% at ff_cold
+   (operating points of the lane with the TIA's schematic). At l = 2 um it was 5.5% at ss_cold,
+   but see "A long tail sink peaks the TIA".
+
+A long tail sink peaks the TIA
+   The tail's drain capacitance lifts the TIA's response near 15 GHz, because the TIA is driven
+   from one input and its tail is not a virtual ground there. At l = 2 um (300 um wide) the stab
+   bench gave tia_peak 1.83 dB at ss_hot with the drawn TIA, against 2 dB allowed; the TIA alone
+   (tia bench, schematic, ss_hot) peaked 0.64 dB, against 0.31 dB at l = 1 um and 0.06 dB at
+   l = 0.5 um. The tail is drawn at l = 1 um.
+
+The replica peaks the TIA with its outputs' wiring
+   The outputs carry some common mode at high frequency, and the replica brings it to the dummy
+   input as well. With 16 fF on each output the TIA alone (tia bench, schematic, ss_hot) peaks
+   0.79 dB with the replica and 0.22 dB without. The drawn TIA has 22 fF of wiring on ``outn``
+   and 16 fF on ``outp``, so R6 and R7 stand over the lines in the channel and Q5 beside Q4,
+   which keeps the lines short; R6 and R7 at Q5, 25 um out, gave 2.2 dB. The stab bench now
+   gives:
+
+   =========  =========
+   Corner     tia_peak
+   =========  =========
+   tt         0.46 dB
+   ss_hot     1.06 dB
+   ss_cold    0.04 dB
+   ff_hot     1.10 dB
+   ff_cold    0.01 dB
+   =========  =========
+
+   The trim search sees the overshoot and picks code 3 rather than 4 at every corner. The lane's
+   bandwidth at ss_hot is 15.75 GHz at code 3 (ac bench), against 15.98 GHz at code 4 before the
+   change; at a fixed code 4 it is 16.29 against 15.98 GHz, and 17.49 against 15.93 GHz at
+   ss_cold (extracted TIA and Cherry-Hooper stage, the other cells' schematics). The noise at
+   ss_hot is 0.98 uA rms at code 3 (noise bench), and 1.04 against 0.98 uA at a fixed code 4.
+   A capacitor from ``m`` to ground takes the peaking out and halves the ripple at ff_cold, but
+   20 fF cost the schematic lane 1.3 GHz at ss_hot, so it was left out.
+
