@@ -31,6 +31,9 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 .options method=gear reltol=1e-4
+* At ss_cold the first operating point iteration met a singular matrix on a node of the TIA's loads
+* before gmin stepping solved it. 1 Tohm from every node to ground gives each node a path from the start.
+.options rshunt=1e12
 * SAVED NODES, the judged device terminals and what is measured
 .include $ROOT/build/benches/eye_save.inc
 .save v(pd) v(vcc) v(outp) v(outn)

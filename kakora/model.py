@@ -488,7 +488,9 @@ def fit_lane(folder, thermal):
     # Noise referred through the closed lane's own TIA response, where the loop's injector adds its share
     chain_frequency, closed_tia = complex_column(folder / "model_chain_ac.txt", "tia")
     noise_frequency, tia_density = referred(folder / "model_tia_noise.txt", chain_frequency, closed_tia)
-    noise_frequency, tia_density = band(noise_frequency, tia_density, BAND[0] / 2, 40e9)
+    # The TIA's density is fitted over the noise band alone: above 20 GHz it climbs with the TIA's steep
+    # roll-off, which no figure integrates and which would pull the fit off within the band
+    noise_frequency, tia_density = band(noise_frequency, tia_density, BAND[0] / 2, BAND[1])
     tia_noise, errors["tia_noise_pct"] = fit_density(noise_frequency, tia_density, band=True)
     stage_noise = {}
     for name in ("ch", "pa", "buf"):

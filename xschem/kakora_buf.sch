@@ -40,8 +40,8 @@ C {devices/lab_pin.sym} 400 -80 0 1 {name=l5 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 290 0 1 {name=M1 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {diode, high overdrive
 keeps the sink narrow} -560 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 290 0 0 {name=M2 l=0.5u w=200u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {common tail 8.6 mA, 430 mV pp full swing
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 290 0 0 {name=M2 l=0.5u w=185u ng=74 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {common tail 8.0 mA, 400 mV pp full swing
 for a 350 mV eye; its capacitance
 sees only common mode} 30 345 0 0 0.2 0.2 {}
 N -620 -400 580 -400 {lab=vcc}
