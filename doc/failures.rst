@@ -416,12 +416,15 @@ Supply ripple became a differential input
    =========  ==============  =========  =====
    Corner     Input-referred  at         Code
    =========  ==============  =========  =====
-   tt         0.81 uA         2.40 GHz   3
-   ss_hot     0.74 uA         9.55 GHz   3
-   ss_cold    0.72 uA         2.29 GHz   3
-   ff_hot     0.89 uA         2.63 GHz   3
-   ff_cold    1.35 uA         3.63 GHz   3
+   tt         0.81 uA         2.40 GHz   1
+   ss_hot     0.77 uA         9.55 GHz   3
+   ss_cold    0.73 uA         2.29 GHz   3
+   ff_hot     0.89 uA         2.63 GHz   1
+   ff_cold    1.35 uA         3.63 GHz   1
    =========  ==============  =========  =====
+
+   These are ``signoff sim`` runs at 58d85d8, with the buffer and Cherry-Hooper stage of the power
+   cut; the TIA's own runs before that merge gave the same figures within 0.03 uA.
 
    Three things were tried on the way:
 
@@ -505,11 +508,53 @@ The replica peaks the TIA with its outputs' wiring
    ff_cold    0.01 dB
    =========  =========
 
-   The trim search sees the overshoot and picks code 3 rather than 4 at every corner. The lane's
-   bandwidth at ss_hot is 15.75 GHz at code 3 (ac bench), against 15.98 GHz at code 4 before the
-   change; at a fixed code 4 it is 16.29 against 15.98 GHz, and 17.49 against 15.93 GHz at
-   ss_cold (extracted TIA and Cherry-Hooper stage, the other cells' schematics). The noise at
-   ss_hot is 0.98 uA rms at code 3 (noise bench), and 1.04 against 0.98 uA at a fixed code 4.
+   The trim search sees the overshoot and picks lower codes. With the power cut's buffer and
+   Cherry-Hooper stage it picks code 1 at tt and the ff corners and 3 at the ss corners, and the ac
+   bench gives 18.27 GHz at tt, 15.99 GHz at ss_hot, 17.27 GHz at ss_cold and 21.5 to 21.6 GHz at ff
+   (``signoff sim`` at 58d85d8, extracted TIA and Cherry-Hooper stage, the other cells'
+   schematics). Before the merge with the power cut, at a fixed code 4, the lane gave 16.29 against
+   15.98 GHz at ss_hot, and 17.49 against 15.93 GHz at ss_cold. The noise at ss_hot is 1.02 uA rms
+   at code 3 (noise bench at 58d85d8).
    A capacitor from ``m`` to ground takes the peaking out and halves the ripple at ff_cold, but
    20 fF cost the schematic lane 1.3 GHz at ss_hot, so it was left out.
 
+The supply rejection took back the stretch bandwidth (open)
+   With the eye-based trim and the first TIA the lane met bw_stretch at every corner (17.23 GHz at
+   ss_hot, code 6). The replica lowers the TIA's gain, loads its outputs through R6 and R7, and
+   peaks it, so the lane's eye no longer grows past code 3 at the ss process and the trim keeps the
+   gentler code: 15.99 GHz at ss_hot (ac bench, code 3, 0.55 dB of peaking). The runs below were
+   made on the ac bench's trim search and deck at ss_hot with the extracted TIA edited by hand, at
+   58d85d8:
+
+   - 30 fF and 100 fF from ``m`` to ``vccf``, which take the replica's peaking out of the TIA: the
+     trim picks code 6, and the lane gives 15.66 and 15.27 GHz with 1.91 and 1.30 dB of peaking.
+   - Half the replica's current (four of M8's eight fingers): code 5, 16.30 GHz, 1.44 dB.
+   - R6 and R7 12 um long (about 3.3 kohm) with 100 fF on ``m``: the TIA alone gives 17.4 GHz
+     with no peaking (tia bench), but the ripple reaches 4.08 uA at 1.3 GHz (psrr deck at tt).
+   - CB returned to ``vccf`` with no replica: 3.84 uA of ripple at 5 GHz.
+
+   The row is a stretch row and gates nothing. It stays open in ``signoff/pending`` until a
+   replica that loads the outputs less, or a TIA with more gain, gives both figures.
+
+The model's TIA misses the replica's peaking at ss_hot
+   The model describes the TIA with one pair of poles, a real pole, the CB shelf's zero and pole
+   and a delay. The TIA's response with the replica rises 1 dB near 12 GHz and then falls 18 dB by
+   30 GHz at ss_hot, and that shape misfits by 0.7 to 2 dB between 10 and 30 GHz. At ss_hot the
+   model's PRBS-7 eye is 19.3 mV above its transistor eye, against 7.0 to 8.5 mV at the other
+   corners (model bench at 58d85d8). Two pole pairs, started from several guesses, collapsed to
+   one in the fit. The TIA's input noise density climbs with the same roll-off above 20 GHz,
+   which the density's shape can't follow, so its fit now covers the noise band alone (10 MHz to
+   20 GHz): model_noise is 1.2 to 5.7% over the corners, where fitting up to 40 GHz gave 11.3% at
+   tt.
+
+The eye's operating point met a singular matrix at ss_cold
+   With the replica's TIA, the first iteration of the eye deck's operating point at ss_cold found a
+   singular matrix on a node between two segments of a TIA load, and gmin stepping then solved it.
+   The trim script counts the warning as a failed run. The eye deck now shunts every node with
+   1 Tohm, as the stab, pd and step decks do, and the eye at ss_cold is 217.5 mV.
+
+The replica lifted the power over its aim
+   The replica's follower takes 0.8 mA and the TIA's bias line 200 uA, so the lane drew 61.1 mW at
+   tt (op bench at ae84638) against the 60 mW aim. The buffer's tail is now 74 units of its mirror,
+   8.0 mA, for a 400 mV pp full swing against a largest eye of 334 mV, and the lane draws 59.5 mW
+   (op bench at 58d85d8).
