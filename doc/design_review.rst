@@ -233,16 +233,10 @@ simulation.
      - stretch row missed by the rule
      - The trim selects on the pulse response that the step gives: the largest worst-case eye held
        over 4 ps each side of the sampling instant, codes within 1% taken as equal and the least
-       overshoot among them. It selects code 4 at tt, 6 at ss and 3 at ff, and the ac bench gives
-       17.23 GHz at ss_hot and 18.27 GHz at ss_cold.
-     - bw_stretch at every corner, eye, noise, the trim tests
-   * - 29
-     - Power was 74.4 mW at tt: a buffer of 13.2 mA for a swing well above the largest eye, and a
-       Cherry-Hooper stage with 38 to 52 GHz of bandwidth.
-     - costs efficiency
-     - The buffer's tail is 8.6 mA with smaller devices and loads, and the Cherry-Hooper stage's
-       output pair 2.1 mA with 300 ohm loads. The lane draws 58.3 mW at tt with 78.1 dBohm midband.
-     - own row power_aim (op bench)
+       overshoot among them. With the first TIA it met bw_stretch at every corner (17.23 GHz at
+       ss_hot). The supply-rejecting TIA of finding 25 took that back: 15.99 GHz at ss_hot, open
+       with its attempts in the design failures.
+     - bw_stretch (open in signoff/pending), eye, noise, tests/test_trim.py
    * - 25
      - 10 mV on vcc gave 7 to 9 uA input-referred: CB held the dummy input still while RF carried
        the outputs' ripple to the signal input.
@@ -265,3 +259,23 @@ simulation.
      - The BVCER case is written down with the base current at every corner. The tail and its
        reference are l = 1 um, 9% short at ss_cold; longer peaks the TIA.
      - the op bench's vce_max_v; the design failures
+   * - 28
+     - The drawn TIA and Cherry-Hooper stage don't abut, and the 45 um route between them, with the
+       pair crossing, is seen by no extraction.
+     - the extracted figures miss the path between the cells
+     - Open: the cells are redrawn with ports on facing edges when the remaining cells are drawn.
+     - signoff/pending (abutment)
+   * - 29
+     - Power was 74.4 mW at tt: a buffer of 13.2 mA for a swing well above the largest eye, and a
+       Cherry-Hooper stage with 38 to 52 GHz of bandwidth.
+     - costs efficiency
+     - The buffer's tail is 8.0 mA with smaller devices and loads, and the Cherry-Hooper stage's
+       output pair 2.1 mA with 300 ohm loads, which pays for the TIA's replica too.
+     - own row power_aim (op bench)
+   * - 30
+     - The README opened with no table of results, and ``signoff sim`` run by hand without the
+       venv on the PATH failed at the plot step.
+     - a user can't see the figures or run one bench
+     - The README opens with the IP, its block diagram and its results table. ``make sim BENCH=eye
+       CORNER=ss_cold`` runs one bench at one corner in the project's venv.
+     - README; make sim
