@@ -395,7 +395,53 @@ The linear model missed the buffer's limiting
    fitted curve at unit small-signal gain and then through the buffer's linear response. The fit
    over -0.4 to 0.4 V (model bench at 6039298):
 
-   =======  ========  ======  ======  ===========  ========
+   =======  ========  ======  ======  ===========  ===============
+   Corner   Vfs (mV)  a (mV)  d (mV)  Worst error  Gain, DC / .ac
+   =======  ========  ======  ======  ===========  ===============
+   tt       221.5     57.5    179.3   0.26 mV      +0.13%
+   ss_cold  188.7     48.9    161.9   0.40 mV      +0.19%
+   ff_hot   264.0     68.5    203.5   0.10 mV      +0.07%
+   =======  ========  ======  ======  ===========  ===============
+
+   At tt Vfs is 3% above 8.6 mA times 25 ohm, and d over 8.6 mA is 20.8 ohm, the 14 ohm resistor
+   and the devices' own emitter resistance. a is 1.07 to 1.08 times 2kT/q at the buffer devices'
+   heated temperature in the isothermal cells. The same runs give these PRBS-7 eyes in mV, before
+   (953dd5f) and after (6039298):
+
+   =======  ==========  ============  ===========  =================  ================
+   Corner   Transistor  Model before  Model after  Difference before  Difference after
+   =======  ==========  ============  ===========  =================  ================
+   tt       291.4       316.1         300.1        24.7               8.7
+   ss_cold  241.2       261.5         249.7        20.3               8.5
+   ff_hot   340.1       363.4         346.1        23.3               6.0
+   =======  ==========  ============  ===========  =================  ================
+
+   The PRBS-31 eye fell from 274.3 to 264.0 mV at tt, 232.8 to 224.6 mV at ss_cold and 305.5 to
+   295.3 mV at ff_hot, and its level drop from 0.70 to 0.62 dB, 0.49 to 0.44 dB and 0.93 to
+   0.84 dB. The droop bench's transient gives 0.56 dB at tt (code 2, at cfe8c84).
+   The sensitivity is a small-signal figure and keeps the linear eye, so it is unchanged at 15.5,
+   14.1 and 17.8 uA. At that OMA the limiting would close the PRBS-31 eye by 0.49%, 0.38% and
+   0.59%. The sweep and the limited eyes add about 10 to 16 s a corner, and the bench took 128 to
+   152 s a corner against 143 to 147 s before, under a varying load.
+
+   The rest of the difference is upstream. We reran the model bench's transistor eye deck by hand
+   at the three corners with the TIA, Cherry-Hooper and post-amplifier outputs saved, and passed
+   each of those waveforms through the model's later stages. Across each stage the eye's error
+   changes by (mV):
+
+   =======  ===  =============  ===============  ======
+   Corner   TIA  Cherry-Hooper  Post-amplifier   Buffer
+   =======  ===  =============  ===============  ======
+   tt       2.4  6.7            0.4              -0.8
+   ss_cold  2.1  7.5            -0.1             -1.0
+   ff_hot   2.3  5.6            -0.9             -1.0
+   =======  ===  =============  ===============  ======
+
+   The buffer with its limiter is within 1 mV of the transistors. At tt the Cherry-Hooper stage
+   gives 2.7% less eye than its small-signal fit and 5.6% less peak-to-peak swing, so it compresses
+   its largest swings (its output pair runs at 2.1 mA since the power cut), and the model keeps it
+   linear. That part is left open.
+
 Supply and device ratings
 -------------------------
 
