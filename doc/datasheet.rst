@@ -1,6 +1,6 @@
-=====================================
+========================================
 kakora 25 Gb/s optical receive front end
-=====================================
+========================================
 
 kakora is the receive front end of one lane of a 25 Gb/s NRZ optical link in IHP SG13G2. It takes
 the current of a germanium photodiode on a face-to-face bonded photonic die and drives a 100 ohm
@@ -11,22 +11,29 @@ settled output offset in a fixed number of clock cycles.
 
 The input stage is a fully differential shunt-feedback TIA on an npn13G2 pair. The photodiode drives
 one base, and a 5.9 pF cap_cmim (CB) AC-grounds the other, so the differential transimpedance is
-close to 2RF (RF = 1.06 kohm) at the bandwidth of one half-circuit. A Cherry-Hooper stage, a
-post-amplifier whose capacitive peaking is set by a 3-bit trim, and a 50 ohm back-terminated buffer
-follow. A type-1 offset loop senses the output through an RC low-pass and an OTA, and injects
-current at the TIA's AC-grounded input, so the loop also cancels the photocurrent's mean. A bias
-block with a delta-VBE reference on rsil feeds every stage, so gain and load drops track the rsil
-loads. Six level shifters carry the vddd control levels to vcc.
+close to 2RF (RF = 1.06 kohm) at the bandwidth of one half-circuit. CB returns to a follower of the
+TIA outputs' common mode rather than to ground, and the TIA's loads run from a 30 ohm, 3 pF local
+supply, so ripple on vcc reaches both inputs alike and the TIA does not turn it into signal. A
+clamp on the signal-side follower output takes the photocurrent to ground in power-down and while
+the bias starts, so the input stays below vcc for a photodiode whose cathode sits at vcc. A
+Cherry-Hooper stage, a post-amplifier whose capacitive peaking is set by a 3-bit trim, and a 50 ohm
+back-terminated buffer follow. A type-1 offset loop senses the output through an RC low-pass and an
+OTA, and injects current at the TIA's AC-grounded input, so the loop also cancels the photocurrent's
+mean. A bias block with a delta-VBE reference on rsil feeds every stage, so gain and load drops
+track the rsil loads. Six level shifters carry the vddd control levels to vcc.
 
 Features
 ========
 
 The figures are from the characteristics table below.
 
-- 76.4 to 79.3 dBohm midband transimpedance and 15.9 GHz or more of bandwidth at the selected trim
-  code, over the corners below
-- about 1 uA rms input-referred noise from 10 MHz to 20 GHz
-- power-down current well below a microampere, and wake to ready in 28 clock cycles of 100 MHz
+- 75.8 to 78.8 dBohm midband transimpedance and 16.0 GHz or more of bandwidth at the selected
+  trim code, over the corners below
+- about 1 uA rms input-referred noise from 10 MHz to 20 GHz, and at most 1.35 uA input-referred
+  for 10 mV of ripple on vcc from 10 MHz to 10 GHz
+- 59.5 mW at tt; power-down current below a microampere, and wake to ready in 28 clock cycles
+  of 100 MHz
+- the input stays below vcc in power-down, at wake-up and with data, at 0 to 100 uA of photocurrent
 - offset loop in two modes, fast for settling and slow for data, with 0 to 50 uA of mean photocurrent
 - drawn TIA and Cherry-Hooper cells (common-centroid input quad, interleaved feedback resistors),
   and a routed sequencer
@@ -177,7 +184,7 @@ The transimpedance at the selected code, from the ac bench at each corner. Below
 transimpedance falls by about 6 dB: CB's shelf, where the unused input is no longer AC-grounded,
 and the shelves of the stages' self-heating. The plot is ngspice's .ac, whose self-heating below
 about 30 MHz has the wrong sign: with the electrothermal part taken from a transient, as the stab
-bench and the model take it, the gain below 20 MHz is 1.16 to 1.39 times higher over the corners.
+bench and the model take it, the front end's gain below 20 MHz is 1.20 to 1.47 times higher over the corners.
 The sweep starts at 1 MHz, above the offset loop's crossover (about 200 kHz), below which the loop
 takes out the response.
 
@@ -230,10 +237,11 @@ fitted to it. In both eyes the signal at the buffer's input passes through this 
 small-signal gain of 1, and then through the buffer's linear response, so small signals see the
 linear model unchanged.
 
-The model's integrated input noise agrees with the lane's .noise within 1.5%, and its PRBS-7 eye
-is 6.0 to 8.7 mV (1.8 to 3.5%) above a transistor eye at tt, ss_cold and ff_hot (model bench,
-``signoff sim`` without mismatch samples, at 6039298). The other two corners were not run. Most of
-that difference is the Cherry-Hooper stage's own compression, which the model keeps linear. That
+The model's integrated input noise agrees with the lane's .noise within 5.7%, and its PRBS-7 eye
+is 7.0 to 8.5 mV above a transistor eye at four corners and 19.3 mV at ss_hot (the table's CI run).
+At ss_hot the TIA peaks about 1 dB near 12 GHz, through the follower that returns CB, and the
+model's TIA shape misses that by up to 2 dB between 10 and 30 GHz. Elsewhere most of the
+difference is the Cherry-Hooper stage's own compression, which the model keeps linear. That
 transistor eye is the model bench's own run, one PRBS-7 period after a warm-up period at a 2 ps
 step, which in a hand run at tt came within 0.3 mV of the eye bench's. The model then gives what a
 transistor run can't afford: the eye and the level drop over a PRBS-31 run (a million bits around
@@ -245,11 +253,10 @@ the sensitivity's own OMA the limiting closes that eye by only 0.4 to 0.6% in th
 
 .. image:: datasheet_ber.png
 
-The model's level drop over the PRBS-31 run of 31 ones is 0.62 dB at tt and code 4 (0.70 dB
-without the buffer's limiting), against 0.56 dB over 31 identical bits at code 2 in the droop
-bench's transient (``signoff sim``, the model bench at 6039298 and the droop bench at cfe8c84). The model used to
-take the stages' self-heating from .ac, which shows it with the wrong sign, and then gave 1.49 dB.
-The design failure notes keep the record.
+The model's level drop over the PRBS-31 run of 31 ones is 0.37 to 0.65 dB over the corners, against
+0.29 to 0.62 dB over 31 identical bits in the droop bench's transient at code 2 (both in the
+table). The model used to take the stages' self-heating from .ac, which shows it with the wrong
+sign, and then gave 1.49 dB at tt. The design failure notes keep the record.
 
 Wake-up
 =======
@@ -299,9 +306,11 @@ the fourth rising clock edge after wake rises, and ready rises 28 cycles after t
      - 0
      - 1
 
-During BIAS the bias block boosts its outputs and pre closes a switch that precharges CB, so the
-TIA never switches fully. FAST holds the loop at a crossover of 6.5 to 30 MHz (at 0 to 50 uA over
-the corners, from the stab bench at b256d7e) for 160 ns; HOLD lets the loop settle in the slow mode before ready. The waveform is
+During BIAS the bias block boosts the offset loop's bias, the post-amplifier and buffer wait until
+the Cherry-Hooper stage's bias is up, the TIA's clamp keeps taking the photocurrent, and pre closes a
+switch that precharges CB, so the TIA never switches fully. FAST holds the loop at a crossover of
+6.0 to 28.9 MHz (at 0 to 50 uA over the corners, the stab bench in the table's CI run) for 160 ns;
+HOLD lets the loop settle in the slow mode before ready. The waveform is
 the wake bench at tt with 20 uA of mean photocurrent, from the request through ready:
 
 .. image:: datasheet_wake.png
@@ -328,15 +337,19 @@ their own decks. A user runs it on a set of models and cells as the benches do::
     python3 -m kakora.trim benches/ac.sp --header HEADER.spice --netlist CELLS.spice --folder RUN --temp 27
 
 It prints each code's rise time, overshoot and eyes and the code selected, then runs the template at
-that code. The trim pins are static levels on vddd.
+that code. In the CI run of the table it selected code 1 at tt and at the ff corners and code 3 at
+the ss corners, so a part is set to the code that its process gives; the trim pins are static
+levels on vddd.
 
 Layout
 ======
 
-The TIA (9,919 um2) and the Cherry-Hooper stage (4,772 um2, both areas from the sign-off reports of
-the drawn cells in the same CI run) are drawn by Magic scripts in layout/,
-with a common-centroid quad for each input pair, interleaved feedback resistors and CB as an array
-of cap_cmim units. Each has zero DRC errors and an LVS match in its own configuration.
+The TIA (15,570 um2) and the Cherry-Hooper stage (3,977 um2, both areas from the sign-off reports of
+the drawn cells in the same CI run) are drawn by Magic scripts in layout/, with a common-centroid
+quad for each input pair, interleaved feedback resistors and CB as an array of cap_cmim units. The
+TIA's local-supply capacitor stands as a third row over CB, and the replica follower beside the
+dummy-side follower, with its two resistors over the output lines. Each cell has zero DRC errors
+and an LVS match in its own configuration.
 
 .. image:: kakora_tia_layout.png
 

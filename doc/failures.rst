@@ -602,5 +602,5 @@ The eye's operating point met a singular matrix at ss_cold
 The replica lifted the power over its aim
    The replica's follower takes 0.8 mA and the TIA's bias line 200 uA, so the lane drew 61.1 mW at
    tt (op bench at ae84638) against the 60 mW aim. The buffer's tail is now 74 units of its mirror,
-   8.0 mA, for a 400 mV pp full swing against a largest eye of 334 mV, and the lane draws 59.5 mW
-   (op bench at 58d85d8).
+   8.0 mA, for a 400 mV pp full swing against a largest eye of 318.1 mV (ff_hot, eye bench in the
+   CI run at b5948d5), and the lane draws 59.5 mW (op bench at 58d85d8 and in that CI run).
