@@ -499,6 +499,12 @@ Supply ripple became a differential input
    amplitudes, before and after the change, lie above 1 GHz, where a transient agrees with the
    .ac (64.6 against 64.8 mV at 1 GHz, Design review, finding 25).
 
+   The same check on the lane as built, by hand on the psrr deck of the CI run at b5948d5 (tt, code
+   1, 10 mV sines on vcc, amplitude fitted after the first 6 ns or 250 ns): at 2.40 GHz, the
+   frequency of the largest amplitude, the transient gives 6.107 mV of differential output and the
+   .ac 6.107 mV (0.808 uA input-referred); at 10 MHz the transient gives 0.546 mV and the .ac
+   0.450 mV, 1.21 times, still far under the largest amplitude.
+
 The input pair runs above its open-base rating
    The input pair's VCE is VBE1 + VBE3 - I x RF whatever the supply, above npn13G2's 1.6 V
    open-base rating at the cold corners and at tt. The base is driven from RF and the follower,
