@@ -24,14 +24,14 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-stimulus: build/benches/prbs7.inc build/benches/eye_save.inc build/benches/wake_save.inc build/benches/pd_save.inc
+stimulus: build/benches/prbs7.inc build/benches/eye_save.inc build/benches/wake_save.inc build/benches/wake_pd_save.inc build/benches/pd_save.inc
 
 build/benches/prbs7.inc: kakora/stimulus.py kakora/eye.py | $(VENV)/installed
 	@mkdir -p build/benches
 	$(PYTHON) -m kakora.stimulus --name iphoto --nodes "0 pd" --periods 3 > $@
 
 # Long transients keep only the terminals that the device-stress figures judge
-build/benches/eye_save.inc build/benches/wake_save.inc: build/benches/%_save.inc: benches/%.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py
+build/benches/eye_save.inc build/benches/wake_save.inc build/benches/wake_pd_save.inc: build/benches/%_save.inc: benches/%.sp spice/kakora_lane.spice $(NETLISTS) kakora/stress.py
 	@mkdir -p build/benches
 	$(PYTHON) -m kakora.stress --save hbt $< spice/kakora_lane.spice $(NETLISTS) > $@
 
