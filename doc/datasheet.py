@@ -38,6 +38,8 @@ CHARACTERISTICS = [
     ("Output offset at ready, 20 uA input", "wake", "offset_mv", "mV", 2, EXTRACTED, None),
     ("V(in) - V(vcc), power-down entry and wake-up, 0 to 50 uA input", "wake", "in_over_vcc_v", "V", 3, EXTRACTED, CURRENTS),
     ("Forward base-collector bias from the wake request, 0 to 50 uA input", "wake", "wake_vbc_max_v", "V", 3, EXTRACTED, CURRENTS),
+    ("Collector-base voltage, power-down entry and wake-up after 200 ns, 0 to 50 uA input", "wake", "vcb_max_v", "V", 3, EXTRACTED, CURRENTS),
+    ("Collector-base voltage, wake-up from the settled power-down", "wake_pd", "vcb_max_v", "V", 3, EXTRACTED, None),
     ("Bias wake-up from a pd release", "start", "bias_wake_ns", "ns", 1, EXTRACTED, None),
     ("Offset loop crossover, normal mode", "stab", "loop_fc_khz", "kHz", 0, EXTRACTED, None),
     ("Offset loop phase margin, normal mode, 0 to 50 uA input", "stab", "loop_pm_deg", "deg", 1, EXTRACTED, ("0", "50u")),

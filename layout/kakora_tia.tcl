@@ -16,7 +16,7 @@ set tail {150 1 15}         ;# M2
 set follower {40 0.5 8}     ;# M3, M4, M8
 set precharge {20 0.45 4}   ;# M7
 set clamp_reference {0.3 1.8 1}  ;# M9
-set clamp_bias {0.3 60 1}        ;# M10
+set clamp_bias {0.3 60 1}        ;# M10, and M18 its copy
 set sense {24 0.45 4}            ;# M11
 set sense_load {0.3 30 1}        ;# M12
 set clamp_sink {24 0.45 6}       ;# M13
@@ -502,6 +502,24 @@ via $dv_x $y 1 3
 vwire m3 $dv_x $y $over_strap
 via $dv_x $over_strap 2 3
 vwire m2 $dv_x $over_strap $sink_gate_y
+
+# M18 in M10's row right of it: source up to the strap beside M10's, gate on r, drain under C1 and
+# up to C1's lower plate on metal5
+lassign $extent(kakora_tia_mclampbias) bias_left - bias_right
+place M18 kakora_tia_mclampbias [expr {$long_x + $bias_right - $bias_left + 1.5}] $m10_y
+lassign [lindex [shapes_of M18 m1] 0] x1 y1 x2 y2
+rect m1 $x1 $y1 $x2 [expr {$ground_y - 0.9}]
+set tab_x [expr {$x2 + 2.0}]
+set tab_y(M18) [gate_tab M18 $tab_x]
+via $tab_x $tab_y(M18) 1 2
+hwire m2 $tab_y(M18) $r_x $tab_x
+lassign [lindex [shapes_of M18 m1] end] x1 y1 x2 y2
+set keeper_x [expr {$x2 + 0.8}]
+if {$keeper_x < $cb_x || $keeper_x > $cb_right} {error "M18's drain at $keeper_x is not under C1 ($cb_x to $cb_right)"}
+set y [expr {($y1 + $y2) / 2.0}]
+rect m1 $x1 [expr {$y - 0.3}] [expr {$keeper_x + 0.3}] [expr {$y + 0.3}]
+via $keeper_x $y 1 5
+vwire m5 $keeper_x $y $cb_y 1.0
 
 # The output lines reach out to their ports
 foreach net {outn outp} {

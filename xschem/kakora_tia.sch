@@ -155,7 +155,8 @@ C {devices/lab_wire.sym} 900 500 0 0 {name=l18 lab=cm}
 C {sg13g2_pr/cap_cmim.sym} 1340 420 0 0 {name=C1 model=cap_cmim w=25.6e-6 l=25.6e-6 m=6 spiceprefix=X}
 N 1340 250 1340 390 {}
 N 1340 450 1340 510 {}
-N 1340 510 900 510 {}
+N 1340 510 1100 510 {}
+N 1100 510 900 510 {}
 T {CB 5.9 pF, returned to the
 replica, so both inputs
 follow the outputs' ripple} 1360 470 0 0 0.2 0.2 {}
@@ -227,8 +228,8 @@ C {devices/lab_wire.sym} -1360 -500 0 0 {name=l21 lab=r}
 T {M9: VSG about 0.25 V above
 M11's, so outn settles about
 0.25 V below vcc; M10: 0.2 to
-0.6 uA, the clamp's only
-standing current} -1500 -350 0 0 0.2 0.2 {}
+0.6 uA, standing; M18
+copies it onto cm} -1500 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1260 20 0 0 {name=M11 l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -1240 -40 -1240 -10 {}
 N -1300 -500 -1300 20 {}
@@ -286,3 +287,11 @@ there, so M13 catches
 the photocurrent within
 a few ns of power-down
 entry} -900 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 560 0 0 {name=M18 l=60u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 560 0 0 {name=l33 lab=r}
+N 1100 510 1100 530 {}
+N 1100 560 1100 590 {}
+N 1100 590 1100 800 {}
+T {M18 copies M10 onto cm, so that
+in power-down Q5 keeps CB charged
+near its working voltage} 1120 600 0 0 0.2 0.2 {}
