@@ -279,3 +279,9 @@ simulation.
      - The README opens with the IP, its block diagram and its results table. ``make sim BENCH=eye
        CORNER=ss_cold`` runs one bench at one corner in the project's venv.
      - README; make sim
+   * - 31
+     - Waking after a long power-down, Q2 saw 1.25 V collector-base at ss_cold, because Q5 had
+       emptied CB.
+     - breaks the 1.2 V rule
+     - M18 holds ``cm`` under Q5 in power-down, so CB keeps its charge.
+     - rows vcb_pd_wake, vcb_pd_wake_mc

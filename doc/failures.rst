@@ -610,3 +610,53 @@ The replica lifted the power over its aim
    tt (op bench at ae84638) against the 60 mW aim. The buffer's tail is now 74 units of its mirror,
    8.0 mA, for a 400 mV pp full swing against a largest eye of 318.1 mV (ff_hot, eye bench in the
    CI run at b5948d5), and the lane draws 59.5 mW (op bench at 58d85d8 and in that CI run).
+
+Power-down
+----------
+
+A long power-down emptied CB
+   In power-down the bias is off and M8 no longer holds CB's lower plate ``cm``. Q5's base sits at
+   the outputs' level, 2.17 V at ss_cold, and its forward current lifts ``cm`` towards it over
+   milliseconds to seconds, so CB loses the 0.9 V that it holds in operation. When pd falls, M8
+   pulls ``cm`` down 1.2 V within about 7 ns, faster than the precharge switch M7 and RF can
+   recharge CB, and CB carries ``inn`` down to 1.05 V while Q2 is off and ``c2`` is still at
+   ``vccf``. The wake bench could not see it, because its operating point is in normal mode and it
+   wakes after 200 ns of power-down, when CB still holds its charge.
+
+   The wake_pd bench starts from the operating point with pd held high, the lane settled in
+   power-down. A copy of the deck without shunts gave 1.248 V at ss_cold, with ``cm`` at 2.162 V
+   against 2.174 V on ``inn``, but 5 of 10 mismatch samples found no operating point; with 10 and
+   100 Tohm shunts the ss_cold and ff_cold points failed in turn. With 1 Tohm every point converges,
+   as in the pd bench, but the shunts hold ``cm`` at 1.737 V at ss_cold, so the bench's figures
+   before the fix understate the fault.
+
+   M18, a copy of the clamp's reference sink M10 with its gate on ``r``, now draws 0.13 uA (ss_cold,
+   TIA schematic) to 0.31 uA (ff_hot) from ``cm`` at all times, the rise in the pd bench's supply
+   current. In power-down it keeps Q5 conducting, so ``cm`` settles that VBE under the outputs and
+   CB keeps about 0.68 of its 0.9 V at ss_cold (``cm`` at 1.497 V). The settled state no longer
+   rests on the shunts, and in a copy of the deck without them the ss_cold figure and ``cm`` are the
+   same to four digits. Largest collector-base voltage on the wake_pd bench, nominal and over ten
+   mismatch samples (``signoff sim`` at c0c3d3d before and at e1633e5 with M18, extracted TIA and
+   Cherry-Hooper stage):
+
+   =========  ==========================  ==========================
+   Corner     Before                      With M18
+   =========  ==========================  ==========================
+   tt         1.185 V, up to 1.200 V      1.093 V, up to 1.099 V
+   ss_hot     1.148 V, up to 1.165 V      1.055 V, up to 1.065 V
+   ss_cold    1.224 V, up to 1.240 V      1.099 V, up to 1.108 V
+   ff_hot     1.136 V, up to 1.143 V      1.137 V, up to 1.142 V
+   ff_cold    1.197 V, up to 1.210 V      1.131 V, up to 1.138 V
+   =========  ==========================  ==========================
+
+   Before the fix every sample at ss_cold and 6 of 10 at ff_cold were over 1.2 V. With M18 the
+   largest figure at tt and ff_cold is the bias core's Q2 rather than the input pair, as it was at
+   ff_hot before. On this bench the lane wakes in 280.1 to 280.2 ns and its offset within 100 ns of
+   ready is 0.23 to 1.81 mV. The power-down current at ff_hot rises from 0.378 uA (CI run at
+   b5948d5) to 0.690 uA (pd bench at e1633e5). A wake after a power-down of intermediate length
+   starts with CB between its working voltage and the settled one. The two ends are run (wake and
+   wake_pd benches), and the lengths between them are not.
+
+   In scratch runs on the TIA's schematic M18 at four times M10's width gave 1.063 V at ss_cold and
+   1.134 V at ff_cold, against 1.094 and 1.134 V at M10's width. The ff_cold figure is the bias
+   core's Q2 in both, so M18 copies M10 one to one.
