@@ -27,9 +27,9 @@ Features
 
 The figures are from the characteristics table below.
 
-- 75.8 to 78.8 dBohm midband transimpedance and 16.0 GHz or more of bandwidth at the selected
+- 75.8 to 78.8 dBohm midband transimpedance and 15.9 GHz or more of bandwidth at the selected
   trim code, over the corners below
-- about 1 uA rms input-referred noise from 10 MHz to 20 GHz, and at most 1.35 uA input-referred
+- about 1 uA rms input-referred noise from 10 MHz to 20 GHz, and at most 1.30 uA input-referred
   for 10 mV of ripple on vcc from 10 MHz to 10 GHz
 - 59.5 mW at tt; power-down current below a microampere, and wake to ready in 28 clock cycles
   of 100 MHz
@@ -238,7 +238,7 @@ small-signal gain of 1, and then through the buffer's linear response, so small 
 linear model unchanged.
 
 The model's integrated input noise agrees with the lane's .noise within 5.7%, and its PRBS-7 eye
-is 7.0 to 8.5 mV above a transistor eye at four corners and 19.3 mV at ss_hot (the table's CI run).
+is 7.4 to 7.9 mV above a transistor eye at four corners and 20.4 mV at ss_hot (the table's CI run).
 At ss_hot the TIA peaks about 1 dB near 12 GHz, through the follower that returns CB, and the
 model's TIA shape misses that by up to 2 dB between 10 and 30 GHz. Elsewhere most of the
 difference is the Cherry-Hooper stage's own compression, which the model keeps linear. That
@@ -249,12 +249,12 @@ the pattern's run of 31 ones, with the loop's tail in the pulse response), and t
 against the optical modulation amplitude, BER = Q(eye / (2 sigma)), where the eye is the PRBS-31 eye
 per unit OMA and sigma the output noise from 10 MHz to 20 GHz. The sensitivity is the OMA at BER
 1e-12. It is a small-signal figure, so it takes the PRBS-31 eye without the buffer's limiting. At
-the sensitivity's own OMA the limiting closes that eye by only 0.4 to 0.6% in the same runs.
+the sensitivity's own OMA the limiting closes that eye by only 0.4 to 0.7% in the same runs.
 
 .. image:: datasheet_ber.png
 
-The model's level drop over the PRBS-31 run of 31 ones is 0.37 to 0.65 dB over the corners, against
-0.29 to 0.62 dB over 31 identical bits in the droop bench's transient at code 2 (both in the
+The model's level drop over the PRBS-31 run of 31 ones is 0.37 to 0.64 dB over the corners, against
+0.29 to 0.61 dB over 31 identical bits in the droop bench's transient at code 2 (both in the
 table). The model used to take the stages' self-heating from .ac, which shows it with the wrong
 sign, and then gave 1.49 dB at tt. The design failure notes keep the record.
 
@@ -310,8 +310,17 @@ During BIAS the bias block boosts the offset loop's bias, the post-amplifier and
 the Cherry-Hooper stage's bias is up, the TIA's clamp keeps taking the photocurrent, and pre closes a
 switch that precharges CB, so the TIA never switches fully. FAST holds the loop at a crossover of
 6.0 to 28.9 MHz (at 0 to 50 uA over the corners, the stab bench in the table's CI run) for 160 ns;
-HOLD lets the loop settle in the slow mode before ready. The waveform is
-the wake bench at tt with 20 uA of mean photocurrent, from the request through ready:
+HOLD lets the loop settle in the slow mode before ready.
+
+In power-down the bias is off. A copy of the clamp's reference sink keeps 0.1 to 0.3 uA flowing out
+of CB's lower plate, so the follower that returns CB keeps it near its working voltage however long
+the lane stays down. Waking from that settled state (wake_pd bench), the largest collector-base
+voltage is 1.055 to 1.137 V over the corners and at most 1.142 V over ten mismatch samples at each,
+against 1.040 to 1.137 V on the wake bench, which wakes after 200 ns of power-down (the table's CI
+run).
+
+The waveform is the wake bench at tt with 20 uA of mean photocurrent, from the request through
+ready:
 
 .. image:: datasheet_wake.png
 

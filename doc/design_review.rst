@@ -283,5 +283,5 @@ simulation.
      - Waking after a long power-down, Q2 saw 1.25 V collector-base at ss_cold, because Q5 had
        emptied CB.
      - breaks the 1.2 V rule
-     - M18 holds ``cm`` under Q5 in power-down, so CB keeps its charge.
+     - M18 holds ``cm`` under Q5 in power-down, so CB keeps most of its charge.
      - rows vcb_pd_wake, vcb_pd_wake_mc

@@ -657,6 +657,18 @@ A long power-down emptied CB
    starts with CB between its working voltage and the settled one. The two ends are run (wake and
    wake_pd benches), and the lengths between them are not.
 
+   M18's gate capacitance hangs on r, which carries a share of the supply ripple, and M11 couples
+   the difference between r and ``outn`` into ``outn``. The ripple at ss_hot rose from 0.77 uA
+   (``signoff sim`` at 58d85d8, the ripple table above) to 1.03 uA at 9.55 GHz (CI run at 275b883),
+   under the psrr row's 2 uA and the 1.30 uA of ff_cold. The same loading moves the TIA alone at
+   ss_hot from 18.9 to 18.7 GHz (tia_bw, CI runs at b5948d5 and 275b883) and the lane from 15.99 to
+   15.89 GHz (bw_stretch, open). A 13.6 kohm rhigh between r and M18's gate, drawn with DRC clean
+   and LVS matched in a scratch copy, took the ripple at ss_hot back to 0.75 uA (psrr bench) and the
+   bandwidth to 15.91 GHz (ac bench). With it, though, the stab bench's heated step at ss_hot and no
+   photocurrent found its operating point only by source stepping, and the step then drifted by 4%
+   between 27 and 150 ns and failed its settling check, where the copies without the resistor
+   settle. The resistor was left out.
+
    In scratch runs on the TIA's schematic M18 at four times M10's width gave 1.063 V at ss_cold and
    1.134 V at ff_cold, against 1.094 and 1.134 V at M10's width. The ff_cold figure is the bias
    core's Q2 in both, so M18 copies M10 one to one.
