@@ -60,7 +60,7 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 * With the bias off, the operating point needs a path from every node to ground. The 1 Tohm shunts
-* draw a few picoamperes at most, against the 0.1 to 0.3 uA with which M18 holds CB's
+* draw a few picoamperes at most, against the 0.13 to 0.34 uA with which M18 holds CB's
 * lower plate in power-down.
 .options rshunt=1e12
 .options method=gear reltol=1e-4

@@ -312,8 +312,8 @@ switch that precharges CB, so the TIA never switches fully. FAST holds the loop 
 6.0 to 28.9 MHz (at 0 to 50 uA over the corners, the stab bench in the table's CI run) for 160 ns;
 HOLD lets the loop settle in the slow mode before ready.
 
-In power-down the bias is off. A copy of the clamp's reference sink keeps 0.1 to 0.3 uA flowing out
-of CB's lower plate, so the follower that returns CB keeps it near its working voltage however long
+In power-down the bias is off. A copy of the clamp's reference sink keeps a fraction of a
+microampere flowing out of CB's lower plate, so the follower that returns CB keeps it near its working voltage however long
 the lane stays down. Waking from that settled state (wake_pd bench), the largest collector-base
 voltage is 1.055 to 1.137 V over the corners and at most 1.142 V over ten mismatch samples at each,
 against 1.040 to 1.137 V on the wake bench, which wakes after 200 ns of power-down (the table's CI

@@ -630,14 +630,15 @@ A long power-down emptied CB
    as in the pd bench, but the shunts hold ``cm`` at 1.737 V at ss_cold, so the bench's figures
    before the fix understate the fault.
 
-   M18, a copy of the clamp's reference sink M10 with its gate on ``r``, now draws 0.13 uA (ss_cold,
-   TIA schematic) to 0.31 uA (ff_hot) from ``cm`` at all times, the rise in the pd bench's supply
-   current. In power-down it keeps Q5 conducting, so ``cm`` settles that VBE under the outputs and
-   CB keeps about 0.68 of its 0.9 V at ss_cold (``cm`` at 1.497 V). The settled state no longer
-   rests on the shunts, and in a copy of the deck without them the ss_cold figure and ``cm`` are the
-   same to four digits. Largest collector-base voltage on the wake_pd bench, nominal and over ten
-   mismatch samples (``signoff sim`` at c0c3d3d before and at e1633e5 with M18, extracted TIA and
-   Cherry-Hooper stage):
+   M18, a copy of the clamp's reference sink M10 with its gate on ``r``, now draws 0.13 uA (ss_cold)
+   to 0.34 uA (ff_cold) from ``cm`` at all times: the rise in the pd bench's supply current over the
+   clamp's table above, at 2627ea7 (tt 0.219, ss_hot 0.147 and ff_hot 0.311 uA). M10 carries the
+   same, since both see about the same drain voltage in power-down. In power-down M18 keeps Q5
+   conducting, so ``cm`` settles that VBE under the outputs and CB keeps about 0.68 of its 0.9 V at
+   ss_cold (``cm`` at 1.497 V). The settled state no longer rests on the shunts, and in a copy of
+   the deck without them the ss_cold figure and ``cm`` are the same to four digits. Largest
+   collector-base voltage on the wake_pd bench, nominal and over ten mismatch samples (``signoff
+   sim`` at c0c3d3d before and at e1633e5 with M18, extracted TIA and Cherry-Hooper stage):
 
    =========  ==========================  ==========================
    Corner     Before                      With M18

@@ -227,8 +227,8 @@ N -1420 -500 -1000 -500 {}
 C {devices/lab_wire.sym} -1360 -500 0 0 {name=l21 lab=r}
 T {M9: VSG about 0.25 V above
 M11's, so outn settles about
-0.25 V below vcc; M10: 0.2 to
-0.6 uA, standing; M18
+0.25 V below vcc; M10: 0.13
+to 0.34 uA, standing; M18
 copies it onto cm} -1500 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1260 20 0 0 {name=M11 l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -1240 -40 -1240 -10 {}

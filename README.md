@@ -22,9 +22,9 @@ npn13G2 pair and a 5.9 pF cap_cmim AC-grounds the other, so the differential tra
 to 2RF at the bandwidth of one half-circuit. CB returns to a follower of the outputs' common mode
 and the loads run from a filtered local supply, so ripple on vcc reaches both inputs alike. A clamp
 takes the photocurrent to ground in power-down and while the bias starts, so the input never rises
-above vcc. In power-down a sink of 0.1 to 0.3 uA keeps CB charged, and the lane wakes alike after a
-power-down of any length. A Cherry-Hooper stage, a post-amplifier with a 3-bit trim of its
-capacitive peaking and a 50 ohm back-terminated buffer follow. A type-1 offset loop senses the
+above vcc. In power-down a sink of a fraction of a microampere keeps CB charged, and the lane wakes
+alike after a power-down of any length. A Cherry-Hooper stage, a post-amplifier with a 3-bit trim of
+its capacitive peaking and a 50 ohm back-terminated buffer follow. A type-1 offset loop senses the
 output and injects current at the TIA's AC-grounded input. A wake-up sequencer in SystemVerilog
 holds the loop in a fast-settle mode for a counted number of cycles and then asserts ready.
 
